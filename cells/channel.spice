@@ -1,0 +1,14 @@
+.subckt channel in out ibias vdd vss
+xcsa in csa_out ib_csa vdd vss csa_amp
+xcaps in csa_out sum feedback_caps
+xfb in csa_out vgr vg sum vss feedback_array
+xbias ibias vgr vg vref ib_csa ib_amp ib_buf vdd vss replica_bias
+xamp vref sum amp ib_amp vdd vss shaper_opamp
+xnet sum amp shp vss shaper_network
+xbuf shp out ib_buf vdd vss output_buffer
+
+* wire load estimates, to go once the blocks are drawn
+cw_csa csa_out vss 30f
+cw_sum sum vss 20f
+cw_amp amp vss 15f
+.ends
