@@ -1,0 +1,13 @@
+.subckt anode in vss
+* anode, bond and protection
+cdet in vss 0.8p
+
+* leakage out of the anode
+ileak in vss {ileak}
+.ends
+
+.subckt bias_source ibias vss
+* PTAT bias current from the chip's generator
+bbias vss ibias i=10u*(temper+273.15)/300.15*ibias_scale
+rbias ibias vss 100meg
+.ends

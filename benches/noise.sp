@@ -1,0 +1,40 @@
+gisanode equivalent noise charge
+.include ../cells/channel.spice
+.include fixture.spice
+.param ileak=1n ibias_scale=1 qscale=200n
+
+* supply
+vsupply vdd_pad 0 {vdd}
+rsupply vdd_pad vdd 0.5
+
+xbias ibias 0 bias_source
+xanode in 0 anode
+xch in out ibias vdd 0 channel
+cload out 0 2p
+
+* leakage shot noise
+* Sources are silent in .noise, so a resistor of 2kT/(q ileak) makes the 2 q ileak density
+* and a CCCS copies its current into the anode.
+rshot 0 shot {2*1.380649e-23*(temper+273.15)/(1.602176634e-19*max(ileak, 1e-18))}
+vshot shot 0 0
+fshot in 0 vshot 1
+
+* 1 fC in 5 ns
+isig in 0 dc 0 ac 1 pwl(0 0 2u 0 2.0005u {qscale} 2.005u {qscale} 2.0055u 0)
+
+.control
+op
+let vg_error = abs(v(xch.vg) - v(xch.vgr))
+if vg_error > 1e-4
+  echo "Error: vg and vgr differ by more than 0.1 mV at the operating point"
+end
+noise v(out) isig dec 40 10 1g
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt onoise_spectrum
+save v(out)
+tran 1n 4u 0 1n
+wrdata noise_pulse.txt v(out)
+.endc
+.end
