@@ -1,0 +1,1 @@
+"""Measurements that turn the gisanode benches' ngspice output into sign-off figures."""

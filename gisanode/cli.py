@@ -1,0 +1,51 @@
+"""Shared command-line plumbing: input paths, figure lines and failure exits."""
+import math
+import os
+import sys
+
+from gisanode.errors import MeasureError
+
+
+def resolve(path):
+    """Relative paths name files in $SIGNOFF_DIR when it is set, else in the working directory."""
+    if os.path.isabs(path):
+        return path
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        return path
+    if not os.path.isdir(folder):
+        raise MeasureError(f"SIGNOFF_DIR={folder} is not a directory")
+    return os.path.join(folder, path)
+
+
+def number_list(text):
+    """Parse a comma-separated list of numbers such as 0.25,0.5,1."""
+    try:
+        values = [float(item) for item in text.split(",")]
+    except ValueError:
+        raise MeasureError(f"not a comma-separated list of numbers: {text!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"non-finite number in {text!r}")
+    return values
+
+
+def format_figures(figures):
+    """Lines `name = number`; refuses a figure that is not a finite number."""
+    lines = []
+    for name, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"figure {name} is not a finite number: {value!r}")
+        text = str(value) if isinstance(value, int) else f"{value:.6g}"
+        lines.append(f"{name} = {text}")
+    return "\n".join(lines) + "\n"
+
+
+def run(prog, measure, argv=None):
+    """Call measure(argv) -> figures (or finished text), print them; exit 1 with a message on stderr on failure."""
+    try:
+        result = measure(argv)
+        text = result if isinstance(result, str) else format_figures(result)
+    except MeasureError as error:
+        print(f"{prog}: {error}", file=sys.stderr)
+        sys.exit(1)
+    sys.stdout.write(text)
