@@ -1,0 +1,73 @@
+# gisanode measurements
+
+Post commands for the ngspice benches. Each runs from the repository root, reads files that a deck wrote,
+prints `name = number` lines on stdout, and exits 1 with a message on stderr when a figure cannot be
+decided (missing or malformed file, missing column, NaN, empty window, no pulse, truncated record).
+Relative file names are read from `$SIGNOFF_DIR` when it is set.
+
+Every waveform is an ngspice `wrdata` file with a header of names, written after
+
+    set wr_singlescale
+    set wr_vecnames
+
+Column names are matched without regard to case.
+
+## pulse
+
+    python -m gisanode.pulse pulse.txt --charges 0.25,0.5,1,1.5,2 --first 20e-6 --spacing 12e-6 \
+        --output 'v(out)' --opamp 'v(xch.amp)' --supply 'i(vsupply)' --vdd-node 'v(vdd)'
+    # optional: --idle 1e-6 --peak-window 1e-6 --undershoot-window 5e-6 --peaking-charge 1 --power-window 1e-6
+
+Deck: one charge per entry of `--charges` (fC), each delivered in 5 ns from `first + i * spacing`, then
+
+    tran 1n 80u 0 1n
+    wrdata pulse.txt v(out) v(xch.amp) i(vsupply) v(vdd)
+
+| figure | meaning |
+| --- | --- |
+| `gain_mv_fc` | slope of the least-squares line through (0, 0) and the peak amplitudes (mV) against charge (fC) |
+| `inl_pct` | largest absolute residual of that line, origin included, in % of the line's value at the largest charge |
+| `undershoot_pct` | largest excursion opposite to the pulse, from its baseline, in the 5 us after the largest-charge peak, in % of that peak; zero or negative when the output never crosses its baseline (negative: still on the pulse's side) |
+| `peaking_ns` | charge start to the parabola-refined peak of the `--peaking-charge` pulse |
+| `power_mw` | magnitude of the mean of vdd times the supply current over `--power-window` before the first charge |
+| `opamp_min_v` | lowest op-amp output from the largest charge's start to the end of its undershoot window |
+
+Baselines are time-weighted means over `--idle` before each charge; a pulse's sign is the sign of its largest
+excursion, and all pulses must share it. The record must reach 5 us past the largest-charge peak, and that
+window must end before the next charge.
+
+## decay
+
+    python -m gisanode.decay decay.txt --start 20e-6 --column 'v(xch.csa_out)' [--nominal 1.0 --within 0.25]
+
+Deck: one small charge at `--start`, `wrdata decay.txt v(xch.csa_out)`, with the record running more than
+1.5 time constants past the peak (the 22% point), e.g. 5 us for the 1 us nominal. Prints `tau_us` = (t22 - t60) / ln(60/22), from the interpolated first times
+after the peak at which the excursion falls to 60% and to 22% of the peak, and `tau_within` (1 when
+|tau - nominal| <= within * nominal, else 0).
+
+## noise
+
+    python -m gisanode.noise noise.txt noise_pulse.txt --charge 1e-15 --start 20e-6 --output 'v(out)'
+    # optional: --column onoise_spectrum --idle 1e-6 --peak-window 1e-6 --edge-fraction 0.01
+
+Deck (the noise sweep must span the whole band: at its ends the noise power per decade must be below
+`--edge-fraction` of its peak):
+
+    noise v(out) iin dec 50 1e2 1e10
+    setplot previous
+    wrdata noise.txt onoise_spectrum
+
+and a transient with one charge of `--charge` coulombs at `--start`: `wrdata noise_pulse.txt v(out)`.
+Prints `enc_e`, `noise_rms_mv` (the spectrum integrated as power-law segments) and `peak_mv`.
+
+## margins
+
+    python -m gisanode.margins --control path/to/deck.sp --to margins.txt   # prints control lines
+    python -m gisanode.margins margins.txt [--threshold-mv 50] [--triode 'xch.xfb.*' ...] [--table]
+
+The control lines follow `op` in the deck; for each MOSFET they write a marker and
+`print @m.<path>.m<model>[vds] [vgs] [vdsat] [vth] [id]` to the file. A device that ngspice does not find
+leaves a marker without values, and the parse fails. ngspice's BSIM4 reports a pfet's vds, vgs and vth
+with the sign of an nfet's, so the margin is |vds| - vdsat for both types; a negative vds means source and
+drain are swapped. Figures: `devices`, `checked` (not matched by `--triode`), `flagged` (checked and below the
+threshold) and `min_margin_mv` over the checked devices; `--table` prints every device instead.
