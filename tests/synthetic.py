@@ -15,8 +15,10 @@ def crrc(t, peaking, order=4):
 
 def bump(t, rise=200e-9, fall=2e-6):
     """Difference of exponentials with unit peak, zero before t = 0."""
+    def shape(s):
+        return np.exp(-s / fall) - np.exp(-s / rise)
+
     tp = rise * fall / (fall - rise) * np.log(fall / rise)
-    shape = lambda s: np.exp(-s / fall) - np.exp(-s / rise)
     return np.where(t > 0, shape(np.clip(t, 0, None)), 0.0) / shape(tp)
 
 

@@ -23,7 +23,9 @@ def bandpass(f, corner=3e6, level=50e-9):
 
 
 def bandpass_power(f1, f2, corner=3e6, level=50e-9):
-    primitive = lambda x: 0.5 * (np.arctan(x) - x / (1 + x ** 2))
+    def primitive(x):
+        return 0.5 * (np.arctan(x) - x / (1 + x ** 2))
+
     return level ** 2 * corner * (primitive(f2 / corner) - primitive(f1 / corner))
 
 

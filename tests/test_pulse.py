@@ -194,10 +194,11 @@ def test_missing_pulse_fails():
 
 
 def test_pulses_of_both_signs_fail():
+    # the 0.25 fC pulse made positive: three times its size added upward
     t, out = train([GAIN * q for q in CHARGES])
-    t, flipped = train([GAIN * CHARGES[0]] + [0.0] * 4, polarity=1)
-    with pytest.raises(MeasureError, match="opposite sign"):
-        measure(t, out + 2 * (flipped - 0.5) - 0 * t)
+    _, flipped = train([3 * GAIN * CHARGES[0]] + [0.0] * 4, polarity=1, baseline=0.0)
+    with pytest.raises(MeasureError, match="the 0.25 fC pulse has the opposite sign"):
+        measure(t, out + flipped)
 
 
 def test_truncated_record_fails():

@@ -20,6 +20,7 @@ c3 n3 0 1p
 ebuf4 b4 0 n3 0 1
 r4 b4 n4 12.5k
 c4 n4 0 1p
+* 528 brings the shaped peak to about 100 mV/fC; the op-amp node swings three times the output
 eamp amp 0 vol='0.9 - 3 * 528 * v(n4)'
 eout out 0 vol='0.5 - 528 * v(n4)'
 rload vdd 0 1.8k
