@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 import sys
 
@@ -175,7 +174,6 @@ def test_command_failures(tmp_path):
     assert done.returncode != 0 and "either LOG or --control" in done.stderr
 
 
-@pytest.mark.skipif(not shutil.which("ngspice") or not os.path.exists(LIB), reason="needs ngspice and the SKY130 models")
 def test_ngspice_writes_what_the_parser_reads(tmp_path):
     out = tmp_path / "op.txt"
     with open(CIRCUIT) as handle:

@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 import sys
 
@@ -10,7 +9,6 @@ from gisanode import wrdata
 
 DECK = os.path.join(os.path.dirname(__file__), "cases", "ideal_channel.sp")
 
-pytestmark = pytest.mark.skipif(not shutil.which("ngspice"), reason="needs ngspice")
 
 
 @pytest.fixture(scope="module")
