@@ -21,11 +21,14 @@ let vg_error = abs(v(xch.vg) - v(xch.vgr))
 if vg_error > 1e-4
   echo "Error: vg and vgr differ by more than 0.1 mV at the operating point"
 end
-set wr_singlescale
-set wr_vecnames
-wrdata startup_op.txt v(xch.csa_out) v(xch.vg)
+let csa_op = v(xch.csa_out)
+let vg_op = v(xch.vg)
 save v(xch.csa_out) v(xch.vg)
 tran 0.5u 2m 0 0.5u
-wrdata startup.txt v(xch.csa_out) v(xch.vg)
+let csa_ref = 0*time + op1.csa_op
+let vg_ref = 0*time + op1.vg_op
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(xch.csa_out) csa_ref v(xch.vg) vg_ref
 .endc
 .end

@@ -40,9 +40,28 @@ def format_figures(figures):
     return "\n".join(lines) + "\n"
 
 
+FALLBACK = "Transient op"
+
+
+def check_run_log():
+    """Inside a sign-off run, refuse an operating point that came from ngspice's transient fallback."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        return
+    path = os.path.join(folder, "run.log")
+    try:
+        with open(path, errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read the simulator log {path}: {error}") from None
+    if FALLBACK in text:
+        raise MeasureError(f"{path}: the operating point came from the transient fallback")
+
+
 def run(prog, measure, argv=None):
     """Call measure(argv) -> figures (or finished text), print them; exit 1 with a message on stderr on failure."""
     try:
+        check_run_log()
         result = measure(argv)
         text = result if isinstance(result, str) else format_figures(result)
     except MeasureError as error:

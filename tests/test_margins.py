@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 
@@ -150,11 +151,13 @@ def run(*args, env=None):
     return subprocess.run([sys.executable, "-m", "gisanode.margins", *args], capture_output=True, text=True, env=env)
 
 
-def test_command_figures_and_table():
+def test_command_figures_and_table(tmp_path):
     done = run(OUTPUT, "--triode", "x*sw", "--triode", "xrev")
     assert done.returncode == 0, done.stderr
     assert done.stdout == "devices = 6\nchecked = 3\nflagged = 0\nmin_margin_mv = 603.629\n"
-    done = run(os.path.basename(OUTPUT), "--table", env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": CASES})
+    shutil.copy(OUTPUT, tmp_path)
+    (tmp_path / "run.log").write_text("No. of Data Rows : 1\n")
+    done = run(os.path.basename(OUTPUT), "--table", env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)})
     assert done.returncode == 0, done.stderr
     rows = {line.split()[0]: line for line in done.stdout.splitlines()[1:]}
     assert "LOW" in rows["xpsw"] and "LOW" not in rows["xch.xload"] and "reversed" in rows["xrev"]

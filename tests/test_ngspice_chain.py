@@ -16,6 +16,7 @@ def run_dir(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ideal_channel")
     done = subprocess.run(["ngspice", "-b", DECK], capture_output=True, text=True, cwd=folder)
     assert done.returncode == 0 and "rror" not in done.stdout + done.stderr, done.stdout + done.stderr
+    (folder / "run.log").write_text(done.stdout)
     return folder
 
 

@@ -278,6 +278,7 @@ def test_command_prints_every_figure(record):
 
 
 def test_command_reads_from_signoff_dir(record):
+    (record.parent / "run.log").write_text("No. of Data Rows : 1\n")
     env = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(record.parent)}
     done = run([record.name] + ARGS, env=env)
     assert done.returncode == 0, done.stderr
