@@ -1,0 +1,24 @@
+.subckt shaper_opamp inp inn out ib vdd vss
+* bias diode, 10 uA at 2.5 uA/um and gm/ID 16, the unit finger of every nfet mirror
+XM0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail, 14 units for 140 uA, vdsat near 0.13 V
+XM5 tail ib vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
+
+* input pair, gm/ID 20 for 1.4 mS at 70 uA, lvt keeps the tail above 0.1 V at 1 V input
+XM1 d1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.25 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
+* matched to XM1
+XM2 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.25 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
+
+* mirror load, gm/ID 8 at 3.2 uA/um, lvt keeps o1 high at 1.62 V
+XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16
+* matched to XM3
+XM4 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16
+
+* second stage, 3 x XM4 at its vsg for 210 uA and 1.6 mS
+XM6 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=66 l=0.5 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32
+* sink, 21 units for 210 uA, saturated down to 0.25 V
+XM7 out ib vss vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=21 ad=12.76 as=12.76 pd=94.38 ps=94.38
+
+* miller capacitor, 0.12 pF: gm1/Cc with the gate-drain overlaps near 1.4 GHz
+XCC o1 out sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+.ends
