@@ -1,8 +1,8 @@
 .subckt shaper_network sum amp shp vss
-* shaping values: C2 is one unit, C3 two, RT four segments
-.param c_unit=6.3 rt_seg=56.9 ro_len=36.6 co_unit=11.03
+* shaping values: C2 is one unit, C3 two, each RT four segments
+.param c_unit=6.13 rt_seg=57.2 ro_len=38.7 co_unit=11.03
 
-* RT from amp to mid, four 0.35 um high-po segments of 58 kOhm for 230 kOhm
+* RT from amp to mid, 0.35 um high-po at 350 Ohm/sq, 57 kOhm a segment
 XRA1 amp ra1 vss sky130_fd_pr__res_high_po w=0.35 l={rt_seg}
 XRA2 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.35 l={rt_seg}
 XRA3 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.35 l={rt_seg}
@@ -13,15 +13,17 @@ XRB2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l={rt_seg}
 XRB3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l={rt_seg}
 XRB4 rb3 sum vss sky130_fd_pr__res_high_po w=0.35 l={rt_seg}
 
-* C2 bridge, one 83 fF unit, top plate on sum
+* C2 bridge, one 79 fF unit sets the gain, top plate on sum
 XC2 sum amp sky130_fd_pr__cap_mim_m3_1 w={c_unit} l={c_unit}
 * C3, two units for Q = 0.707
 XC3A mid vss sky130_fd_pr__cap_mim_m3_1 w={c_unit} l={c_unit}
 XC3B mid vss sky130_fd_pr__cap_mim_m3_1 w={c_unit} l={c_unit}
 
-* Ro, 37 kOhm, so that Ro Co is 1.4 tau0
+* Ro, 39 kOhm at 350 Ohm/sq
+* Ro Co is set to 1.5 tau0 rather than 1.4 because it lowers the undershoot of the
+* stand-in pulse from 1.2% to 0.2% (design/shaper_pulse.sp at tt, schematic)
 XRO amp shp vss sky130_fd_pr__res_high_po w=0.35 l={ro_len}
-* Co, four 250 fF units so that the follower gate is a small part of it
+* Co, four 250 fF units, large against the follower gate
 XCO1 shp vss sky130_fd_pr__cap_mim_m3_1 w={co_unit} l={co_unit}
 XCO2 shp vss sky130_fd_pr__cap_mim_m3_1 w={co_unit} l={co_unit}
 XCO3 shp vss sky130_fd_pr__cap_mim_m3_1 w={co_unit} l={co_unit}

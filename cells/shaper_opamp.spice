@@ -14,11 +14,11 @@ XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5 nf=2 ad=3.19 as=6.38 pd
 * matched to XM3
 XM4 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16
 
-* second stage, 3 x XM4 at its vsg for 210 uA and 1.6 mS
+* second stage, 3 x XM4 at its vsg for 210 uA and 1.6 mS, p2 well above the loop crossover
 XM6 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=66 l=0.5 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32
 * sink, 21 units for 210 uA, saturated down to 0.25 V
 XM7 out ib vss vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=21 ad=12.76 as=12.76 pd=94.38 ps=94.38
 
-* miller capacitor, 0.12 pF: gm1/Cc with the gate-drain overlaps near 1.4 GHz
+* miller capacitor, 0.12 pF: gm1/Cc is 1.9 GHz before overlaps and the cap-high corner
 XCC o1 out sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 .ends

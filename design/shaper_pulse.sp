@@ -5,7 +5,7 @@ shaper pulse response to a charge impulse into sum
 .include ../cells/feedback_caps.spice
 .include ../cells/feedback_array.spice
 
-.param charge=2f
+.param charge=2f vref_level=1.0
 
 * supply
 vsupply vdd_src 0 {vdd}
@@ -15,7 +15,7 @@ vground vss 0 0
 * bias
 bamp vdd ib_amp i=10u*(temper+273.15)/300.15
 bbuf vdd ib_buf i=10u*(temper+273.15)/300.15
-vref vref 0 1.0
+vref vref 0 {vref_level}
 bgate vdd vgr i=45n*(temper+273.15)/300.15
 rgate vgr vg 1g
 
