@@ -124,12 +124,12 @@ XCG3 vss vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=
 XCG4 vss vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * inverted MOS capacitor, 4 pF with the M2 and M3 gates
 
-* vref, Vgs plus a PTAT drop
+* vref, a follower Vgs on a PTAT drop
 XPR vraw pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRR vraw vrd vss sky130_fd_pr__res_high_po w=0.35 l=29
-* 30 kOhm, 0.3 V at 10 uA
-XNR vrd vrd vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* copy of XN0, so vref follows the same Vgs
+XNR vraw vraw vrd vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* one finger of the output follower at its current density and body bias, so out rests near the drop below
+XRR vrd vss vss sky130_fd_pr__res_high_po w=0.35 l=49.5
+* 50 kOhm, 0.5 V at 10 uA
 
 * vref filter, about 40 kHz
 XG1 vraw vss g1 vraw sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
