@@ -1,46 +1,31 @@
-csa open-loop gain with the feedback and pole-zero loads
-.include ../cells/csa_amp.spice
-.include ../cells/feedback_caps.spice
-.include ../cells/feedback_array.spice
+gisanode CSA open-loop gain with its feedback and pole-zero loads
+.include channel_probe.spice
+.include fixture.spice
+.param ibias_scale=1 ileak=0
 
-.param vdd=1.8
-vsupply supply 0 {vdd}
-rsupply supply vdd 1
-vground vss 0 0
+* supply
+vsupply vdd_pad 0 {vdd}
+rsupply vdd_pad vdd 0.5
 
-* bias
-bib vdd ib i={10u*(temper+273.15)/300.15}
-bi2 vdd vgr i={45n*(temper+273.15)/300.15}
-rvg vgr vg 1g
-vsum sum vss 1.0
+xbias ibias 0 bias_source
+xanode in 0 anode
+xch in out ibias vdd 0 gate csa_out csa_out sum sum amp amp vg vg channel_probe
+cload out 0 2p
 
-xamp gate out ib vdd vss csa_amp
-xcaps in out sum feedback_caps
-xfb in out vgr vg sum vss feedback_array
-cdet in vss 0.8p
-cwire out vss 30f
-
-* loop closed for dc through the inductor, signal through the capacitor
+* loop closed for DC through the inductor, signal through the capacitor
 lbreak in gate 1g
 cdrive gate drive 1
-vdrive drive vss dc 0 ac 1
+vdrive drive 0 dc 0 ac 1
 
 .control
-* operating point check
-* a step size of 0 deselects the transient fallback, so an operating point that does not converge ends in an error
+* a step size of 0 turns the transient fallback off, so an operating point that fails ends in an error
 optran 1 1 1 0 10u 0
 op
-if abs(v(vg) - v(vgr)) > 1e-4
-  echo "Error: vg and vgr differ by more than 0.1 mV after the operating point"
+let vg_error = abs(v(vg) - v(xch.vgr))
+if vg_error > 1e-4
+  echo "Error: vg and vgr differ by more than 0.1 mV at the operating point"
 end
-let in_v = v(in)
-let out_v = v(out)
-let idd_ma = -i(vsupply) * 1e3
-print in_v out_v idd_ma
-ac dec 10 100 1g
-meas ac gain_db find vdb(out) at=1e3
-meas ac ugf_open when vdb(out)=0
-let ugf_open_mhz = ugf_open / 1e6
-print ugf_open_mhz
+ac dec 10 100 1meg
+meas ac gain_db find vdb(csa_out) at=1e3
 .endc
 .end

@@ -1,58 +1,37 @@
-csa loop gain by double injection at the amplifier output
-.include ../cells/csa_amp.spice
-.include ../cells/feedback_caps.spice
-.include ../cells/feedback_array.spice
+gisanode CSA loop gain at the amplifier output
+.include channel_probe.spice
+.include fixture.spice
+.param ileak=0 ibias_scale=1
 
-.param vdd=1.8
-vsupply supply 0 {vdd}
-rsupply supply vdd 1
-vground vss 0 0
+* supply
+vsupply vdd_pad 0 {vdd}
+rsupply vdd_pad vdd 0.5
 
-* bias
-bib vdd ib i={10u*(temper+273.15)/300.15}
-bi2 vdd vgr i={45n*(temper+273.15)/300.15}
-rvg vgr vg 1g
-vsum sum vss 1.0
+xbias ibias 0 bias_source
+xanode in 0 anode
+xch in out ibias vdd 0 in csa_drive csa_out sum sum amp amp vg vg channel_probe
+cload out 0 2p
 
-xamp in drive ib vdd vss csa_amp
-xcaps in out sum feedback_caps
-xfb in out vgr vg sum vss feedback_array
-cdet in vss 0.8p
-cwire out vss 30f
-
-* break point
-vinject out drive dc 0 ac 0
-iinject vss drive dc 0 ac 0
+* Tian probe
+vprobe csa_out csa_drive dc 0 ac 1
+iprobe 0 csa_drive dc 0 ac 0
 
 .control
-* operating point check
-* a step size of 0 deselects the transient fallback, so an operating point that does not converge ends in an error
+* a step size of 0 turns the transient fallback off, so an operating point that fails ends in an error
 optran 1 1 1 0 10u 0
 op
-if abs(v(vg) - v(vgr)) > 1e-4
-  echo "Error: vg and vgr differ by more than 0.1 mV after the operating point"
+let vg_error = abs(v(vg) - v(xch.vgr))
+if vg_error > 1e-4
+  echo "Error: vg and vgr differ by more than 0.1 mV at the operating point"
 end
-
-alter vinject acmag=1
-ac dec 50 1k 10g
-let tv = -v(drive) / v(out)
-alter vinject acmag=0
-alter iinject acmag=1
-ac dec 50 1k 10g
-let iy = -i(vinject)
-let ti = (1 - iy) / iy
-let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-
-if loop_db[0] < 0
-  echo "pm_deg = 180"
-else
-  meas ac ugf when loop_db=0 fall=1
-  meas ac phase_at_ugf find loop_deg when loop_db=0 fall=1
-  let pm_deg = 180 + phase_at_ugf
-  let ugf_mhz = ugf / 1e6
-  print pm_deg ugf_mhz
-end
+set wr_singlescale
+set wr_vecnames
+save v(csa_drive) v(csa_out) i(vprobe)
+ac dec 40 1k 10g
+wrdata loop_voltage.txt v(csa_drive) v(csa_out) i(vprobe)
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 40 1k 10g
+wrdata loop_current.txt v(csa_drive) v(csa_out) i(vprobe)
 .endc
 .end

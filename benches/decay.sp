@@ -16,6 +16,8 @@ cload out 0 2p
 isig in 0 pwl(0 0 2u 0 2.0005u {0.25*qscale} 2.005u {0.25*qscale} 2.0055u 0)
 
 .control
+* a step size of 0 turns the transient fallback off, so an operating point that fails ends in an error
+optran 1 1 1 0 10u 0
 op
 let vg_error = abs(v(xch.vg) - v(xch.vgr))
 if vg_error > 1e-4

@@ -23,6 +23,8 @@ fshot in 0 vshot 1
 isig in 0 dc 0 ac 1 pwl(0 0 2u 0 2.0005u {qscale} 2.005u {qscale} 2.0055u 0)
 
 .control
+* a step size of 0 turns the transient fallback off, so an operating point that fails ends in an error
+optran 1 1 1 0 10u 0
 op
 let vg_error = abs(v(xch.vg) - v(xch.vgr))
 if vg_error > 1e-4

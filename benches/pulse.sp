@@ -21,6 +21,8 @@ isig in 0 pwl(0 0
 + 53.0000u 0 53.0005u {2*qscale} 53.0050u {2*qscale} 53.0055u 0)
 
 .control
+* a step size of 0 turns the transient fallback off, so an operating point that fails ends in an error
+optran 1 1 1 0 10u 0
 op
 let vg_error = abs(v(xch.vg) - v(xch.vgr))
 if vg_error > 1e-4

@@ -1,4 +1,5 @@
-gisanode replica bias loop gain
+gisanode replica bias loop gain at the filtered gate
+.include channel_probe.spice
 .include fixture.spice
 .param ileak=0 ibias_scale=1
 
@@ -6,20 +7,9 @@ gisanode replica bias loop gain
 vsupply vdd_pad 0 {vdd}
 rsupply vdd_pad vdd 0.5
 
-xbias_source ibias 0 bias_source
+xbias ibias 0 bias_source
 xanode in 0 anode
-
-* channel wired as in cells/channel.spice, with the loop broken at vg
-xcsa in csa_out ib_csa vdd 0 csa_amp
-xcaps in csa_out sum feedback_caps
-xfb in csa_out vgr vg_load sum 0 feedback_array
-xbias ibias vgr vg_drive vref ib_csa ib_amp ib_buf vdd 0 replica_bias
-xamp vref sum amp ib_amp vdd 0 shaper_opamp
-xnet sum amp shp 0 shaper_network
-xbuf shp out ib_buf vdd 0 output_buffer
-cw_csa csa_out 0 30f
-cw_sum sum 0 20f
-cw_amp amp 0 15f
+xch in out ibias vdd 0 in csa_out csa_out sum sum amp amp vg_drive vg_load channel_probe
 cload out 0 2p
 
 * Tian probe
@@ -27,8 +17,10 @@ vprobe vg_load vg_drive dc 0 ac 1
 iprobe 0 vg_drive dc 0 ac 0
 
 .control
+* a step size of 0 turns the transient fallback off, so an operating point that fails ends in an error
+optran 1 1 1 0 10u 0
 op
-let vg_error = abs(v(vg_load) - v(vgr))
+let vg_error = abs(v(vg_load) - v(xch.vgr))
 if vg_error > 1e-4
   echo "Error: vg and vgr differ by more than 0.1 mV at the operating point"
 end

@@ -25,6 +25,7 @@ xch in out ibias vdd 0 channel
 cload out 0 2p
 
 .control
+optran 1 1 1 0 10u 0
 op
 let vg_error = abs(v(xch.vg) - v(xch.vgr))
 if vg_error > 1e-4
