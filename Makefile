@@ -34,7 +34,7 @@ input-sweep: $(PYTHON)
 margins: $(PYTHON)
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) margins --corner $$corner > /dev/null || exit 1; \
-	  $(PYTHON) -m gisanode.margins build/signoff/gisanode.sim.margins/spec/margins/$${corner}_ileak_0.0/margins.txt \
+	  $(PYTHON) -m gisanode.margins build/signoff/gisanode.sim.margins/spec/margins/$$corner/margins.txt \
 	    --table > doc/results/margins_$$corner.txt || exit 1; \
 	done
 
