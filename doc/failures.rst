@@ -2,7 +2,45 @@ Design failures
 ===============
 
 Each note gives what failed while the channel was built, its cause and the fix. Figures are from the
-schematic.
+schematic, from single-bench runs of ``signoff sim`` at tt unless a corner is named.
+
+Feedback units bend the gain
+----------------------------
+
+With the feedback units as single 2/10 nfet_01v8 devices, the channel gain fell from 91 mV/fC at 0.25 fC to
+81 mV/fC at 2 fC (INL 1.66% at 0 nA) and tau read 0.64 us where n UT / I2 gave 0.97 us. An AC run with
+an ideal amplifier showed an effective feedback capacitance of 24 fF for the 50 fF MIM. The kit model
+gives a weak-inversion unit about -1.2 fF/um2 of drain-to-source transcapacitance when the CSA output
+is above the input, nearly the same for every nfet_01v8 geometry and corner, and this term changes with
+the unit's Vds during a pulse while the saturated M3 units keep theirs. Each 2/10 unit also showed
+49 fF of gate-source capacitance in weak inversion.
+
+Fix: the units are native nfet_05v0_nvt devices of 2.5/12.5, which show about 0.15 fF/um2. On the
+whole channel at tt the INL is 0.58% at 0 nA and 0.19% at 1 nA. A unit of 1/5 nfet_01v8 gave a similar
+INL (0.40%) but a mismatch sigma of tau of 5.1% at tt against 3.4% for the native unit (40-sample runs
+of the decay bench).
+
+Stacked units delay the feedback resistor
+-----------------------------------------
+
+Two 2/5 nfet_01v8 devices in series remove the transcapacitance (effective Cf 49 fF), but the midpoint,
+loaded by the model's weak-inversion gate capacitance through 15 MOhm, held the CSA output flat for
+about 0.5 us before it decayed. The saturated M3 stacks have no such delay, so the pole-zero network no
+longer tracked. Undershoot reached 2.8% at 1 nA, and removing all twenty M3 units raised it only to 3%,
+which would have left the planted M3 fault invisible.
+
+Fix: single devices (see above).
+
+Gate filter moved by the signal
+-------------------------------
+
+The M2 and M3 gates couple about 1 pF of gate-source capacitance from the CSA output onto vg. With
+4 pF of filter capacitance vg followed the CSA output by about 17%, which changes M3's standing
+current and not M2's. Pinning vg with an ideal capacitor in the pulse deck lowered the undershoot at
+1 nA from 2.8% to 1.3%.
+
+Fix: the gate filter capacitor is 19 pF of inverted nfet, and the triode string is two devices to keep
+the time constant near 75 us.
 
 Feedback resistance drifts with temperature
 -------------------------------------------
@@ -48,3 +86,12 @@ two-pole test loop with a 100 Ohm driver into 10 kOhm it read 52.95 degrees wher
 
 Fix: the sign was corrected and tests/test_loop.py now runs that loop in ngspice and compares the
 margin and crossing with the analytic ones.
+
+Start-up slewed by I2
+---------------------
+
+The 19 pF gate capacitor charges from vgr, which is fed only by I2. At ss_cold (about 23 nA) the
+start-up bench settled after 1115 us against the 1000 us limit (with the 2/5 stacked units).
+
+Fix: not made yet. A power-on path from the supply that precharges vg and releases it before the
+filter settles is planned; the startup row is listed in signoff/pending until then.
