@@ -7,7 +7,7 @@ TRIODE := --triode 'xch.xfb.*' --triode 'xch.xbias.xf*' --triode 'xch.xbias.xg*'
   --triode 'xch.xcsa.xr*' --triode 'xch.xcsa.xc*'
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test tt tables input-sweep margins decay-ibias signoff clean
+.PHONY: all test tt tables input-sweep margins decay-ibias plots signoff clean
 
 all: test
 
@@ -48,6 +48,10 @@ decay-ibias: $(PYTHON)
 	  for corner in $(CORNERS); do for scale in 0.98 1.02; do \
 	    signoff sim $(CONFIG) decay --corner $$corner --samples 0 --at ibias_scale=$$scale | grep '^decay' || exit 1; \
 	  done; done; } > doc/results/decay_ibias.txt
+
+# datasheet curves from tt runs
+plots: $(PYTHON)
+	$(PYTHON) design/plots.py
 
 signoff: $(PYTHON)
 	signoff run $(CONFIG)

@@ -31,6 +31,16 @@ let vg_error = abs(v(xch.vg) - v(xch.vgr))
 if vg_error > 1e-4
   echo "Error: vg and vgr differ by more than 0.1 mV at the operating point"
 end
+let supply_ma = -i(vsupply)*1e3
+echo "in_v = $&v(in)"
+echo "csa_out_v = $&v(xch.csa_out)"
+echo "vgr_v = $&v(xch.vgr)"
+echo "vref_v = $&v(xch.vref)"
+echo "sum_v = $&v(xch.sum)"
+echo "amp_v = $&v(xch.amp)"
+echo "out_v = $&v(out)"
+echo "ibias_v = $&v(ibias)"
+echo "supply_ma = $&supply_ma"
 """
 TAIL = """.endc
 .end

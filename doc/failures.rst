@@ -55,7 +55,9 @@ lengths. With the MIM corners in the same direction, tau spreads by a factor of 
 ff_hot against the 1.5 that the 0.8 to 1.2 us window allows.
 
 Fix: not made yet. I2 needs a temperature coefficient of about two thirds of PTAT (a PTAT part plus a
-flat part) so that R is flat, and the tau row stays pending at the extreme corners until then.
+flat part) so that R is flat, and the tau row stays pending at the extreme corners until then. With the
+native units now used, the array also sits at only 48 mV of Vds at ff_hot (margins run), so it is not
+saturated there; its drains need a level shift above its gates.
 
 Mirror ratio of 1/208 from mixed geometries
 -------------------------------------------
