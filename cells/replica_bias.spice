@@ -115,7 +115,7 @@ XQ4 vgr i2ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 
 * gate low-pass, about 75 us
 XF1 vgr vss f1 vgr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XF2 f1 vss vg vgr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* triode pair with the gates grounded, 1.8 MOhm a device; it carries no DC current, so vg equals vgr
+* triode pair with the gates grounded, 3 MOhm a device at tt; it carries no DC current, so vg equals vgr
 XCG1 vss vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCG2 vss vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCG3 vss vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -124,12 +124,8 @@ XCG5 vss vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=
 XCG6 vss vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCG7 vss vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCG8 vss vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCG9 vss vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCG10 vss vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCG11 vss vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCG12 vss vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* inverted MOS capacitor, about 19 pF. The M2 and M3 gates couple about 0.5 pF to the CSA output, and
-* each percent that vg follows it moves the pole-zero current by about 0.7%, so this node must be stiff.
+* inverted MOS capacitor, about 12 pF. The M2 and M3 gates load vg with about 0.3 pF that couples to the
+* CSA output, and each percent that vg follows it moves the pole-zero current by about 0.7%.
 
 * vref, a follower Vgs on a PTAT drop
 XPR vraw pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -138,7 +134,7 @@ XNR vraw vraw vrd vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=2
 XRR vrd vss vss sky130_fd_pr__res_high_po w=0.35 l=49.5
 * 50 kOhm, 0.5 V at 10 uA
 
-* vref filter, about 40 kHz
+* vref filter, about 35 kHz
 XG1 vraw vss g1 vraw sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XG2 g1 vss vref vraw sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCR1 vss vref vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -187,10 +187,11 @@ changes with the unit's Vds during a pulse. The native device shows about 0.15 f
 of 31 um2 is a compromise between this term, which grows with the area of M2, and the mismatch of tau,
 which falls with it. doc/failures.rst gives the runs behind this choice.
 
-The gate filter is a string of two pfet_01v8_lvt devices in triode with grounded gates and 19 pF of
-inverted nfet on vg. It carries no DC current, so vg equals vgr at the operating point. The gates of M2
-and M3 couple about 0.5 pF from the CSA output onto vg, and the large capacitor keeps vg from following
-the signal, which would change M3's standing current.
+The gate filter is a string of two pfet_01v8_lvt devices in triode with grounded gates and 12 pF of
+inverted nfet on vg, 72 us at tt, 60 us at ss_cold and 75 us at ff_hot (operating-point values of the
+margins run). It carries no DC current, so vg equals vgr at the operating point. The gates of M2 and M3
+load vg with about 0.3 pF that couples to the CSA output, and the capacitor keeps vg from following the
+signal, which would change M3's standing current.
 
 vref is the gate voltage of one finger of the output follower, at the follower's current density and
 body bias, on top of a PTAT drop across 50 kOhm of res_high_po. The output therefore rests near that

@@ -39,8 +39,9 @@ The M2 and M3 gates couple about 1 pF of gate-source capacitance from the CSA ou
 current and not M2's. Pinning vg with an ideal capacitor in the pulse deck lowered the undershoot at
 1 nA from 2.8% to 1.3%.
 
-Fix: the gate filter capacitor is 19 pF of inverted nfet, and the triode string is two devices to keep
-the time constant near 75 us.
+Fix: the gate filter capacitor became 19 pF of inverted nfet, with a triode string of two devices. With
+the native units, whose gates load vg with only 0.3 pF, vgr sits lower and the string's resistance rose
+to 3 MOhm a device, which made the filter 107 us at tt; the capacitor is now 12 pF for 72 us.
 
 Feedback resistance drifts with temperature
 -------------------------------------------
@@ -95,5 +96,6 @@ Start-up slewed by I2
 The 19 pF gate capacitor charges from vgr, which is fed only by I2. At ss_cold (about 23 nA) the
 start-up bench settled after 1115 us against the 1000 us limit (with the 2/5 stacked units).
 
-Fix: not made yet. A power-on path from the supply that precharges vg and releases it before the
-filter settles is planned; the startup row is listed in signoff/pending until then.
+Fix: with the native units I2 is 42 nA at tt and the capacitor 12 pF, and the bench settles within
+714 us at every corner. The start-up still slews on I2, so a power-on path from the supply that
+precharges vg would add margin.
