@@ -11,7 +11,7 @@ pole Ro Co shapes it, and an NMOS follower drives the pad.
 
 Figures in this document come from the schematic with junction areas and estimated wire loads. Each names
 the run that made it. "Sign-off run" is one whole ``signoff run signoff/gisanode.toml`` on revision
-f634024 (2026-12-23), and "margins run" is ``signoff sim signoff/gisanode.toml margins`` at each corner on
+45896ed (2026-12-23), and "margins run" is ``signoff sim signoff/gisanode.toml margins`` at each corner on
 the same circuits.
 
 Ports
@@ -68,14 +68,14 @@ The table gives the sign-off run's figures at 0 and 1 nA of leakage where the ro
      - 118
    * - decay constant (us)
      - 0.8 to 1.2
-     - 0.99, 0.94
-     - 1.27, 1.16
+     - 0.99, 0.93
+     - 1.27, 1.15
      - 0.66, 0.66
    * - gain (mV/fC)
      - 80 to 120
      - 96.6, 94.2
      - 84.7, 83.6
-     - 106.5, 102.9
+     - 106.4, 102.9
    * - INL over 0 to 2 fC (%)
      - at most 1
      - 0.58, 0.19
@@ -83,9 +83,9 @@ The table gives the sign-off run's figures at 0 and 1 nA of leakage where the ro
      - 0.94, 0.42
    * - undershoot (%)
      - at most 2
-     - 0.58, 0.42
-     - 0.69, 0.50
-     - 0.44, 0.46
+     - 0.60, 0.46
+     - 0.70, 0.53
+     - 0.47, 0.50
    * - peaking time (ns)
      - 45 to 55 at tt
      - 50.3, 50.2
@@ -103,9 +103,9 @@ The table gives the sign-off run's figures at 0 and 1 nA of leakage where the ro
      - 0.58, 0.60
    * - CSA open-loop gain (dB)
      - at least 70
-     - 78.0
-     - 77.1
-     - 76.2
+     - 78.8
+     - 77.9
+     - 76.9
    * - CSA loop phase margin (deg), crossover (MHz)
      - at least 60
      - 99.4, 52
@@ -128,15 +128,15 @@ The table gives the sign-off run's figures at 0 and 1 nA of leakage where the ro
      - 180
    * - start-up settling (us)
      - at most 1000
-     - 620
-     - 714
-     - 554
+     - 440
+     - 503
+     - 414
 
 The op-amp GBW is the largest product of open-loop gain and frequency below the op-amp's unity-gain
 frequency, measured on an open-loop copy that carries the network, follower and pad. The unity-gain
 frequency itself is 724 to 775 MHz, because the second stage's pole and the Miller zero bend the gain
 there (sign-off run, shaper_loop bench). The decay constant misses at ss_cold and ff_hot, and its
-mismatch yield at ss_cold is 0.43 at 0 nA and 0.88 at 1 nA (40 samples); signoff/pending lists both.
+mismatch yield at ss_cold is 0.43 at 0 nA and 0.95 at 1 nA (40 samples); signoff/pending lists the misses.
 
 .. image:: img/pulse_tt.png
 

@@ -4,7 +4,7 @@ Design review
 The channel's architecture was reviewed before design work by reviewers who had no part in it. They
 worked concrete cases by hand and reported nine faults, each with its failing case. The table keeps the
 result and the test or run that covers each fault. "Sign-off run" is the whole ``signoff run`` on
-revision f634024 (schematic); anything not run yet is said so.
+revision 45896ed (schematic); anything not run yet is said so.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +72,7 @@ revision f634024 (schematic); anything not run yet is said so.
      - Every pulse figure takes its sign from the peak and its baseline from an idle window before the
        pulse; undershoot is the largest excursion opposite to the peak within 5 us.
      - tests/test_pulse.py (synthetic pulses in both polarities, empty windows, garbled input), and the
-       planted fault pole_zero_short. The fault raises the undershoot from 0.42 to 0.69% to 1.49 to 1.70%
+       planted fault pole_zero_short. The fault raises the undershoot from 0.46 to 0.70% to 1.52 to 1.73%
        but not past the 2% limit, so the row does not catch it; it is listed in signoff/pending.
    * - F9
      - An operating point from ngspice's transient fallback leaves vg at a fraction of its value behind
@@ -82,4 +82,4 @@ revision f634024 (schematic); anything not run yet is said so.
        filter is 50 to 100 us at tt.
      - ``optran`` with a zero step in every deck, which turns the fallback into an error, the vg check
        in every deck, the log check in every post command (tests/test_runlog.py), and the startup row,
-       554 to 714 us (sign-off run).
+       414 to 503 us (sign-off run).

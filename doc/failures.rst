@@ -97,5 +97,5 @@ The 19 pF gate capacitor charges from vgr, which is fed only by I2. At ss_cold (
 start-up bench settled after 1115 us against the 1000 us limit (with the 2/5 stacked units).
 
 Fix: with the native units I2 is 42 nA at tt and the capacitor 12 pF, and the bench settles within
-714 us at every corner. The start-up still slews on I2, so a power-on path from the supply that
+503 us at every corner (sign-off run on revision 45896ed). The start-up still slews on I2, so a power-on path from the supply that
 precharges vg would add margin.

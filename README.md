@@ -18,27 +18,27 @@ input. Every block is a hand-written SPICE subcircuit on the kit's devices.
 ## Results
 
 All figures come from the schematic with junction areas and estimated wire loads, from one whole run of
-`signoff run signoff/gisanode.toml` on revision f634024 (2026-12-23). Where two values are given they are
+`signoff run signoff/gisanode.toml` on revision 45896ed (2026-12-23). Where two values are given they are
 at 0 and 1 nA of leakage.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | ENC, 1 nA (e- rms) | at most 150 (stretch 100) | 110 | 104 | 118 |
-| decay constant (us) | 0.8 to 1.2 | 0.99 / 0.94 | 1.27 / 1.16 | 0.66 / 0.66 |
-| mismatch yield of tau at ss_cold | at least 0.95 | | 0.43 / 0.88 | |
-| gain (mV/fC) | 80 to 120 | 96.6 / 94.2 | 84.7 / 83.6 | 106.5 / 102.9 |
+| decay constant (us) | 0.8 to 1.2 | 0.99 / 0.93 | 1.27 / 1.15 | 0.66 / 0.66 |
+| mismatch yield of tau at ss_cold | at least 0.95 | | 0.43 / 0.95 | |
+| gain (mV/fC) | 80 to 120 | 96.6 / 94.2 | 84.7 / 83.6 | 106.4 / 102.9 |
 | INL (% of full scale) | at most 1 | 0.58 / 0.19 | 0.31 / 0.09 | 0.94 / 0.42 |
-| undershoot (% of peak) | at most 2 | 0.58 / 0.42 | 0.69 / 0.50 | 0.44 / 0.46 |
+| undershoot (% of peak) | at most 2 | 0.60 / 0.46 | 0.70 / 0.53 | 0.47 / 0.50 |
 | power (mW) | at most 4 at tt | 3.08 | | |
 | peaking time (ns) | 45 to 55 at tt, 30 to 80 | 50.3 / 50.2 | 60.1 / 60.1 | 41.9 / 41.8 |
-| CSA open-loop gain (dB) | at least 70 | 78.0 | 77.1 | 76.2 |
+| CSA open-loop gain (dB) | at least 70 | 78.8 | 77.9 | 76.9 |
 | CSA loop phase margin (deg) | at least 60 | 99.4 | 104.3 | 95.8 |
 | shaper loop phase margin (deg) | at least 60 | 80.5 | 89.3 | 75.8 |
 | replica loop phase margin (deg) | at least 60 | 180 | 180 | 180 |
-| start-up settling (us) | at most 1000 | 620 | 714 | 554 |
+| start-up settling (us) | at most 1000 | 440 | 503 | 414 |
 | model against transistors (%) | at most 5 | not built | | |
 
-The decay constant misses at ss_cold and ff_hot, and so does its mismatch yield; both are listed with their
+The decay constant misses at ss_cold and ff_hot, and so does its mismatch yield at 0 nA; both are listed with their
 figures in signoff/pending together with everything not built yet. doc/datasheet.rst gives the ports, the
 operating point and the design notes.
 
