@@ -215,4 +215,4 @@ Saturation margins
 ``make margins`` lists Vds minus Vdsat of every transistor at each corner in doc/results. Weak-inversion
 feedback units, triode filter strings and MOS capacitors are listed but not checked. At ss_cold the
 input-cascode bias source of csa_amp (XMP5) is 43 mV into triode; every other checked device keeps at
-least 116 mV.
+least 76 mV at ss_cold and 116 mV at the other corners.

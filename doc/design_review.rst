@@ -30,7 +30,8 @@ revision 45896ed (schematic); anything not run yet is said so.
      - NMOS follower (nfet_01v8_lvt) from the 1 V shaper level, NMOS input pair.
      - The gain and inl rows at ss_cold (met, sign-off run), and ``make margins`` (saturation margin of
        every transistor at every corner, doc/results). At ss_cold one bias source of csa_amp (XMP5) is
-       43 mV into triode; every other checked device keeps at least 116 mV.
+       43 mV into triode; every other checked device keeps at least 76 mV at ss_cold and 116 mV at
+       the other corners.
    * - F3
      - tau0 = 34 ns gives 50 ns only for an ideal impulse; the charge pulse, CSA rise, op-amp and
        follower add 6 to 9 ns.
