@@ -7,7 +7,7 @@ TRIODE := --triode 'xch.xfb.*' --triode 'xch.xbias.xf*' --triode 'xch.xbias.xg*'
   --triode 'xch.xcsa.xr*' --triode 'xch.xcsa.xc*'
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test tt tables input-sweep margins decay-ibias plots signoff clean
+.PHONY: all test tt tables input-sweep margins decay-ibias plots layout signoff clean
 
 all: test
 
@@ -49,6 +49,14 @@ decay-ibias: $(PYTHON)
 	  for corner in $(CORNERS); do for scale in 0.98 1.02; do \
 	    signoff sim $(CONFIG) decay --corner $$corner --samples 0 --at ibias_scale=$$scale | grep '^decay' || exit 1; \
 	  done; done; } > doc/results/decay_ibias.txt
+
+# drawn blocks, from their gdstk scripts
+DRAWN := csa_amp feedback_array
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py $(PYTHON)
+	@mkdir -p build/gds
+	$(PYTHON) $< $@
 
 # datasheet curves from tt runs
 plots: $(PYTHON)

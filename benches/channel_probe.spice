@@ -3,7 +3,7 @@
 * a bench shorts every pair but the one it probes
 xcsa gate csa_drive ib_csa vdd vss csa_amp
 xcaps in csa_out sum feedback_caps
-xfb in csa_out vgr vg sum vss feedback_array
+xfb in csa_out vgr vgr vg sum vss vss feedback_array
 xbias ibias vgr vg_drive vref ib_csa ib_amp ib_buf vdd vss replica_bias
 xamp vref sum_amp amp_drive ib_amp vdd vss shaper_opamp
 xnet sum amp shp vss shaper_network

@@ -58,10 +58,10 @@ XMN5 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 * input cascode bias
 * 2/2: 1/220 of MP1, 5 uA
 XMP5 vc1d vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* lvt 5/1 at 1 uA/um: vgs 30 mV below M1C's
-XMNA vc1d vc1d x1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 10/2 at 0.5 uA/um: vgs tracks M1's, 20 um2 keeps its flicker noise off M1's drain
-XMNB x1 x1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* lvt 20/1 at 0.25 uA/um: vgs 80 mV below M1C's, so that MP5 keeps 0.1 V at ss_cold
+XMNA vc1d vc1d x1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* 40/2 at 0.12 uA/um: vgs tracks M1's, 80 um2 keeps its flicker noise off M1's drain
+XMNB x1 x1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * 0.5/20 in triode: 2 MOhm
 XRV vc1d vss vc1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 40/20: 6.7 pF, 11 kHz with XRV; M1's gds turns noise on vc1 into drain current

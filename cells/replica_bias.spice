@@ -108,8 +108,6 @@ XQD40 i2ref i2ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.
 * I2 into the array
 XQ1 vgr i2ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XQ2 vgr i2ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XQ3 vgr i2ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XQ4 vgr i2ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 0.42/20 units at 12 nA, gm/ID 10; l = 20 keeps I2 within 1% over its headroom
 
 * gate low-pass, about 75 us
