@@ -7,7 +7,7 @@ TRIODE := --triode 'xch.xfb.*' --triode 'xch.xbias.xf*' --triode 'xch.xbias.xg*'
   --triode 'xch.xcsa.xr*' --triode 'xch.xcsa.xc*'
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test tt tables input-sweep margins decay-ibias plots layout signoff clean
+.PHONY: all test tt tables input-sweep margins decay-ibias plots layout layout-png signoff clean
 
 all: test
 
@@ -57,6 +57,10 @@ layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py $(PYTHON)
 	@mkdir -p build/gds
 	$(PYTHON) $< $@
+
+# layout pictures for the datasheet
+layout-png: layout
+	for cell in $(DRAWN); do $(PYTHON) layout/png.py build/gds/$$cell.gds doc/img/$${cell}_layout.png || exit 1; done
 
 # datasheet curves from tt runs
 plots: $(PYTHON)
