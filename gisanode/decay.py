@@ -11,10 +11,16 @@ from gisanode.waveform import falling_crossing
 HIGH, LOW = 0.60, 0.22
 
 
-def measure(table, start, column, idle=1e-6, peak_window=1e-6, nominal_us=1.0, within=0.25):
-    """tau_us = (t22 - t60) / ln(60/22) after the peak, and tau_within = 1 when |tau - nominal| <= within * nominal."""
+def measure(table, start, column, idle=1e-6, peak_window=1e-6, nominal_us=1.0, within=0.25, charge=None):
+    """tau_us = (t22 - t60) / ln(60/22) after the peak, and tau_within = 1 when |tau - nominal| <= within * nominal.
+
+    With the injected charge given (C), step_cf_ff is that charge over the peak excursion: the feedback
+    capacitance that the amplifier shows, read before the decay has taken more than a few percent.
+    """
     if not nominal_us > 0 or not within >= 0:
         raise MeasureError(f"nominal {nominal_us} us must be positive and tolerance {within} not negative")
+    if charge is not None and not 1e-18 <= charge <= 1e-12:
+        raise MeasureError(f"charge {charge:g} C must lie between 1e-18 and 1e-12")
     t = table.scale
     y = table[column]
     baseline, peak = pulse_peak(t, y, start, idle, peak_window, f"{column} after {start:.6g} s")
@@ -24,7 +30,10 @@ def measure(table, start, column, idle=1e-6, peak_window=1e-6, nominal_us=1.0, w
     tau_us = 1e6 * (t_low - t_high) / math.log(HIGH / LOW)
     if not tau_us > 0:
         raise MeasureError(f"decay time constant {tau_us:.4g} us is not positive")
-    return {"tau_us": tau_us, "tau_within": int(abs(tau_us - nominal_us) <= within * nominal_us)}
+    figures = {"tau_us": tau_us, "tau_within": int(abs(tau_us - nominal_us) <= within * nominal_us)}
+    if charge is not None:
+        figures["step_cf_ff"] = 1e15 * charge / peak.amplitude
+    return figures
 
 
 def parser():
@@ -37,6 +46,7 @@ def parser():
     p.add_argument("--peak-window", type=float, default=1e-6, help="peak search after the start, s (1e-6)")
     p.add_argument("--nominal", type=float, default=1.0, help="nominal time constant, us (1.0)")
     p.add_argument("--within", type=float, default=0.25, help="relative tolerance for tau_within (0.25)")
+    p.add_argument("--charge", type=float, help="injected charge, C; adds step_cf_ff")
     return p
 
 
@@ -44,7 +54,7 @@ def main(argv=None):
     args = parser().parse_args(argv)
     table = wrdata.read(resolve(args.file), require=[args.column], scale="time")
     return measure(table, args.start, args.column, idle=args.idle, peak_window=args.peak_window,
-                   nominal_us=args.nominal, within=args.within)
+                   nominal_us=args.nominal, within=args.within, charge=args.charge)
 
 
 if __name__ == "__main__":

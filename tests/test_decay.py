@@ -27,6 +27,23 @@ def test_time_constant_of_an_exponential(polarity, tau, within):
     assert figures["tau_within"] == within
 
 
+@pytest.mark.parametrize("polarity", [-1, 1])
+@pytest.mark.parametrize("amplitude", [5e-3, 11e-3])
+def test_feedback_capacitance_from_the_step(polarity, amplitude):
+    t, y = step(1e-6, polarity, amplitude=amplitude)
+    peak = amplitude * float(np.max(np.exp(-(t - START) / 1e-6) - np.exp(-(t - START) / 20e-9)))
+    figures = decay.measure(table(t, v=y), START, "v", charge=0.25e-15)
+    assert figures["step_cf_ff"] == pytest.approx(0.25e-15 / peak * 1e15, rel=2e-3)
+    assert "step_cf_ff" not in decay.measure(table(t, v=y), START, "v")
+
+
+@pytest.mark.parametrize("charge", [0.0, -0.25e-15, 2.5e-10])
+def test_charge_out_of_range_fails(charge):
+    t, y = step(1e-6)
+    with pytest.raises(MeasureError, match="charge"):
+        decay.measure(table(t, v=y), START, "v", charge=charge)
+
+
 def test_uneven_sampling():
     t, y = step(1.13e-6, jitter=0.45)
     assert decay.measure(table(t, v=y), START, "v")["tau_us"] == pytest.approx(1.13, rel=1e-3)
