@@ -14,14 +14,14 @@ XMP2 out vbpc fold vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.75 nf=8 ad=23.2 as=
 * cascoded sink
 * 40/0.5 at 0.1 mA: gm/ID 16, gm/gds 65
 XMN2 out vbnc sink vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-* 70/2, ten fingers of MN0 for 0.1 mA: gm/ID 12.5, vdsat 0.14 V
-XMN1 sink vbn vss vss sky130_fd_pr__nfet_01v8 w=70 l=2 nf=10 ad=10.15 as=12.18 pd=72.9 ps=87.48
+* 70/2, ten times MN0 for 0.1 mA: gm/ID 12.5, vdsat 0.14 V
+XMN1 sink vbn vss vss sky130_fd_pr__nfet_01v8 w=70 l=2 nf=20 ad=10.15 as=11.17 pd=75.8 ps=83.38
 
 * reference and sink gate filter
 * 4/0.5: MN2's density at 10 uA, holds MN0 at the sink's drain voltage
 XMN0C ib vbnc n0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 7/2: one finger of MN1 at 10 uA
-XMN0 n0 ib vss vss sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* 7/2: two fingers of MN1 at 10 uA
+XMN0 n0 ib vss vss sky130_fd_pr__nfet_01v8 w=7 l=2 nf=2 ad=2.03 as=2.03 pd=15.16 ps=15.16
 * 0.5/20 in triode: 450 kOhm
 XRN ib vdd vbn vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * lvt 40/20: 6.7 pF, 50 kHz with XRN
@@ -29,7 +29,7 @@ XCN vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=20 nf=2 ad=5.8 as=11.6 pd
 
 * source bias and its filter
 * 7/2: MN0's copy, 10 uA
-XMN3 vbpd vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMN3 vbpd vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=2 nf=2 ad=2.03 as=2.03 pd=15.16 ps=15.16
 * lvt 16/0.75: MP2's density at 10 uA, holds MP0 at MP1's drain voltage
 XMP0C vbpd vbpc p0 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.75 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 3.8/2: 1/110 of MP1 after 4 um read 8 % low against the 20 um fingers
