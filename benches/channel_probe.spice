@@ -1,10 +1,10 @@
-.subckt channel_probe in out ibias vdd vss gate csa_drive csa_out sum_amp sum amp_drive amp vg_drive vg
+.subckt channel_probe in out ibias vdd vss gate csa_drive csa_out sum_amp sum amp_drive amp vg_drive vg vgr_drive vgr
 * channel wiring of cells/channel.spice with each loop net split into a driving and a loaded side;
 * a bench shorts every pair but the one it probes
 xcsa gate csa_drive ib_csa vdd vss csa_amp
 xcaps in csa_out sum feedback_caps
-xfb in csa_out vgr vgr vg sum vss vss feedback_array
-xbias ibias vgr vg_drive vref ib_csa ib_amp ib_buf vdd vss replica_bias
+xfb in csa_out vd vgr vg sum vped vss feedback_array
+xbias ibias csa_out vd vgr_drive vgr vg_drive vped vref ib_csa ib_amp ib_buf vdd vss replica_bias
 xamp vref sum_amp amp_drive ib_amp vdd vss shaper_opamp
 xnet sum amp shp vss shaper_network
 xbuf shp out ib_buf vdd vss output_buffer

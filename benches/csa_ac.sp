@@ -9,23 +9,29 @@ rsupply vdd_pad vdd 0.5
 
 xbias ibias 0 bias_source
 xanode in 0 anode
-xch in out ibias vdd 0 gate csa_out csa_out sum sum amp amp vg vg channel_probe
+xch in out ibias vdd 0 gate csa_out csa_out sum sum amp amp vg vg vgr vgr channel_probe
 cload out 0 2p
 
-* loop closed for DC through the inductor, signal through the capacitor
-lbreak in gate 1g
-cdrive gate drive 1
+
+* loop closed for DC through the resistor, signal through the capacitor; both settle within the 2 ms of a
+* transient operating point, and the gain is read against the gate itself
+rbreak in gate 10meg
+cdrive gate drive 10p
 vdrive drive 0 dc 0 ac 1
 
 .control
-* a step size of 0 turns the transient fallback off, so an operating point that fails ends in an error
-optran 1 1 1 0 10u 0
+* Newton can fail at -40 C with the replica loop closed, so the search falls back to 2 ms of transient from
+* power-on; the vg check below voids a run that has not settled
+optran 0 1 1 1u 2m 0
 op
-let vg_error = abs(v(vg) - v(xch.vgr))
+let vg_error = abs(v(vg) - v(vgr))
 if vg_error > 1e-4
   echo "Error: vg and vgr differ by more than 0.1 mV at the operating point"
 end
 ac dec 10 100 1meg
-meas ac gain_db find vdb(csa_out) at=1e3
+meas ac out_db find vdb(csa_out) at=1e3
+meas ac gate_db find vdb(gate) at=1e3
+let gain_db = out_db - gate_db
+print gain_db
 .endc
 .end

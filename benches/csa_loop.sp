@@ -9,18 +9,20 @@ rsupply vdd_pad vdd 0.5
 
 xbias ibias 0 bias_source
 xanode in 0 anode
-xch in out ibias vdd 0 in csa_drive csa_out sum sum amp amp vg vg channel_probe
+xch in out ibias vdd 0 in csa_drive csa_out sum sum amp amp vg vg vgr vgr channel_probe
 cload out 0 2p
+
 
 * Tian probe
 vprobe csa_out csa_drive dc 0 ac 1
 iprobe 0 csa_drive dc 0 ac 0
 
 .control
-* a step size of 0 turns the transient fallback off, so an operating point that fails ends in an error
-optran 1 1 1 0 10u 0
+* Newton can fail at -40 C with the replica loop closed, so the search falls back to 2 ms of transient from
+* power-on; the vg check below voids a run that has not settled
+optran 0 1 1 1u 2m 0
 op
-let vg_error = abs(v(vg) - v(xch.vgr))
+let vg_error = abs(v(vg) - v(vgr))
 if vg_error > 1e-4
   echo "Error: vg and vgr differ by more than 0.1 mV at the operating point"
 end

@@ -12,6 +12,7 @@ xanode in 0 anode
 xch in out ibias vdd 0 channel
 cload out 0 2p
 
+
 * leakage shot noise
 * Sources are silent in .noise, so a resistor of 2kT/(q ileak) makes the 2 q ileak density
 * and a CCCS copies its current into the anode.
@@ -23,8 +24,9 @@ fshot in 0 vshot 1
 isig in 0 dc 0 ac 1 pwl(0 0 2u 0 2.0005u {qscale} 2.005u {qscale} 2.0055u 0)
 
 .control
-* a step size of 0 turns the transient fallback off, so an operating point that fails ends in an error
-optran 1 1 1 0 10u 0
+* Newton can fail at -40 C with the replica loop closed, so the search falls back to 2 ms of transient from
+* power-on; the vg check below voids a run that has not settled
+optran 0 1 1 1u 2m 0
 op
 let vg_error = abs(v(xch.vg) - v(xch.vgr))
 if vg_error > 1e-4

@@ -12,6 +12,7 @@ xanode in 0 anode
 xch in out ibias vdd 0 channel
 cload out 0 2p
 
+
 * signal charge, 5 ns pulses 12 us apart
 isig in 0 pwl(0 0
 + 5.0000u 0 5.0005u {0.25*qscale} 5.0050u {0.25*qscale} 5.0055u 0
@@ -21,8 +22,9 @@ isig in 0 pwl(0 0
 + 53.0000u 0 53.0005u {2*qscale} 53.0050u {2*qscale} 53.0055u 0)
 
 .control
-* a step size of 0 turns the transient fallback off, so an operating point that fails ends in an error
-optran 1 1 1 0 10u 0
+* Newton can fail at -40 C with the replica loop closed, so the search falls back to 2 ms of transient from
+* power-on; the vg check below voids a run that has not settled
+optran 0 1 1 1u 2m 0
 op
 let vg_error = abs(v(xch.vg) - v(xch.vgr))
 if vg_error > 1e-4

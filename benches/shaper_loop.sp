@@ -10,25 +10,27 @@ rsupply vdd_pad vdd 0.5
 * channel with the shaper loop broken at the op-amp output
 xbias ibias 0 bias_source
 xanode in 0 anode
-xch in out ibias vdd 0 in csa_out csa_out sum sum amp_drive amp vg vg channel_probe
+xch in out ibias vdd 0 in csa_out csa_out sum sum amp_drive amp vg vg vgr vgr channel_probe
 cload out 0 2p
+
 vprobe amp amp_drive dc 0 ac 1
 iprobe 0 amp_drive dc 0 ac 0
 
 * second channel, op-amp inverting input closed for DC only
 xbias_open ibias_open 0 bias_source
 xanode_open in_open 0 anode
-xopen in_open out_open ibias_open vdd 0 in_open csa_open csa_open sum_amp_open sum_open amp_open amp_open vg_open vg_open channel_probe
+xopen in_open out_open ibias_open vdd 0 in_open csa_open csa_open sum_amp_open sum_open amp_open amp_open vg_open vg_open vgr_open vgr_open channel_probe
 cload_open out_open 0 2p
-lopen sum_open sum_amp_open 1g
-cdrive sum_amp_open drive 1
+ropen sum_open sum_amp_open 10meg
+cdrive sum_amp_open drive 10p
 vdrive drive 0 dc 0 ac 0
 
 .control
-* a step size of 0 turns the transient fallback off, so an operating point that fails ends in an error
-optran 1 1 1 0 10u 0
+* Newton can fail at -40 C with the replica loop closed, so the search falls back to 2 ms of transient from
+* power-on; the vg check below voids a run that has not settled
+optran 0 1 1 1u 2m 0
 op
-let vg_error = abs(v(vg) - v(xch.vgr))
+let vg_error = abs(v(vg) - v(vgr))
 if vg_error > 1e-4
   echo "Error: vg and vgr differ by more than 0.1 mV at the operating point"
 end

@@ -16,8 +16,9 @@ xch in out ibias vdd 0 channel
 cload out 0 2p
 
 .control
-* a step size of 0 turns the transient fallback off, so an operating point that fails ends in an error
-optran 1 1 1 0 10u 0
+* Newton can fail at -40 C with the replica loop closed, so the search falls back to 2 ms of transient from
+* power-on; the vg check below voids a run that has not settled
+optran 0 1 1 1u 2m 0
 op
 let vg_error = abs(v(xch.vg) - v(xch.vgr))
 if vg_error > 1e-4

@@ -1,8 +1,8 @@
 .subckt channel in out ibias vdd vss
 xcsa in csa_out ib_csa vdd vss csa_amp
 xcaps in csa_out sum feedback_caps
-xfb in csa_out vgr vgr vg sum vss vss feedback_array
-xbias ibias vgr vg vref ib_csa ib_amp ib_buf vdd vss replica_bias
+xfb in csa_out vd vgr vg sum vped vss feedback_array
+xbias ibias csa_out vd vgr vgr vg vped vref ib_csa ib_amp ib_buf vdd vss replica_bias
 xamp vref sum amp ib_amp vdd vss shaper_opamp
 xnet sum amp shp vss shaper_network
 xbuf shp out ib_buf vdd vss output_buffer

@@ -88,6 +88,7 @@ XP40 sum vg out vss sky130_fd_pr__nfet_05v0_nvt w=2.5 l=12.5 ad=1.25 as=1.25 pd=
 XM2A in vg out vss sky130_fd_pr__nfet_05v0_nvt w=2.5 l=12.5 ad=1.25 as=1.25 pd=6 ps=6
 XM2B in vg out vss sky130_fd_pr__nfet_05v0_nvt w=2.5 l=12.5 ad=1.25 as=1.25 pd=6 ps=6
 
-* pedestal sink, 0.7 nA out of the input so that M2 never rests at Vds = 0
+* pedestal sink, 2 nA out of the input, so that M2 never rests at Vds = 0, where its own capacitance
+* across Cf is largest
 XPED in vped vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends

@@ -1,6 +1,6 @@
 .subckt shaper_network sum amp shp vss
 * shaping values: C2 is one unit, C3 two, each RT four segments
-.param c_unit=6.13 rt_seg=57.2 ro_len=38.7 co_unit=11.03
+.param c_unit=6.0 rt_seg=59.7 ro_len=38.7 co_unit=11.03
 
 * RT from amp to mid, 0.35 um high-po at 350 Ohm/sq, 57 kOhm a segment
 XRA1 amp ra1 vss sky130_fd_pr__res_high_po w=0.35 l={rt_seg}
@@ -13,7 +13,7 @@ XRB2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l={rt_seg}
 XRB3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l={rt_seg}
 XRB4 rb3 sum vss sky130_fd_pr__res_high_po w=0.35 l={rt_seg}
 
-* C2 bridge, one 79 fF unit sets the gain, top plate on sum
+* C2 bridge, one 75 fF unit sets the gain, top plate on sum
 XC2 sum amp sky130_fd_pr__cap_mim_m3_1 w={c_unit} l={c_unit}
 * C3, two units for Q = 0.707
 XC3A mid vss sky130_fd_pr__cap_mim_m3_1 w={c_unit} l={c_unit}

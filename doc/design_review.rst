@@ -79,8 +79,126 @@ revision 45896ed (schematic); anything not run yet is said so.
      - An operating point from ngspice's transient fallback leaves vg at a fraction of its value behind
        the slow filter with no error; a filter above about 180 us fails start-up at ss_cold.
      - serious
-     - Every deck voids its run on the fallback or when vg and vgr differ by more than 0.1 mV; the
-       filter is 50 to 100 us at tt.
-     - ``optran`` with a zero step in every deck, which turns the fallback into an error, the vg check
-       in every deck, the log check in every post command (tests/test_runlog.py), and the startup row,
-       414 to 503 us (sign-off run).
+     - Every deck voids its run when vg and vgr differ by more than 0.1 mV; the filter is 50 to 100 us
+       at tt. Since the drain loop, Newton fails at -40 C and the decks allow a 2 ms fallback from
+       power-on (doc/failures.rst), which leaves vg within the check.
+     - The vg check in every deck, the log check in every post command, which refuses a fallback that
+       did not finish (tests/test_runlog.py), and the startup row.
+
+Second round
+------------
+
+The first landing met every row at tt and all but the decay constant at the corners. A second review
+of the first landing, with single-bench runs on a copy (schematic), found faults G1 to G5 and the three
+findings after them. The drain loop that answers G1 and G4 changed the architecture, so its plan was
+reviewed in turn by a reviewer who had no part in it and got only the specification, the architecture
+and the netlists. That review built the plan's loop on a copy and found R1 to R7. Figures in the last
+column come from single-bench runs of ``signoff sim`` with csa_amp and feedback_array extracted and
+the other blocks schematic, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - With the array drains held 0.1 V above its gates by a stand-in, tau spans 0.772 to 1.275 us,
+       1.65 against the 1.5 that 0.8 to 1.2 us allows; M2's own capacitance and the kit's ratio F
+       both move with temperature.
+     - fatal
+     - Drain loop, I2 shaped by a falling part and a PTAT-over-resistor part, 2 nA pedestal
+       (doc/failures.rst, four recorded attempts).
+     - The tau row at every corner, 0 and 1 nA: 0.830 to 1.135 us; ``make decay-corners`` and
+       ``make crossings`` (doc/results).
+   * - G2
+     - A threshold difference is divided by n UT, so the sigma of tau is 30% larger at -40 C; near 5%
+       at ss_cold in the first landing.
+     - fatal
+     - I2 from stacks of four 0.42/20 units (0.6% against 2.4% for single units); ss_cold nominal at
+       1.09 / 1.14 us.
+     - tau_mismatch and tau_sigma at ss_cold, 40 samples at 0 and 1 nA.
+   * - G3
+     - INL at ff_hot reads 1.05% at 0 nA with the array saturated, 0.42% at 1 nA, with M2 resting at
+       Vds = 0.
+     - serious
+     - 2 nA PTAT pedestal out of the input (XPED), so M2 always carries current; its capacitance term
+       falls from -10 to -1 fF.
+     - The inl row at every corner, 0 and 1 nA.
+   * - G4
+     - The loop has two high-impedance nodes (array drain, vgr); a plain sense stage crosses at 0.35 to
+       1 MHz with 4 to 10 degrees; the landed probe broke a loop outside it.
+     - serious
+     - 1 pF Miller capacitor from vd to vgr, sense gm about 0.15 uS (10 nA tail), probe at the sense
+       output, vg probe kept as pm_vg_deg.
+     - replica_stability (pm_deg at the sense output) at every corner, pm_vg_deg beside it, and the
+       startup row.
+   * - G5
+     - Any capacitance from the input to a net that follows the CSA output adds to Cf; 2.5 fF takes the
+       gain at ss_cold from 83.6 to 80.0 mV/fC.
+     - serious
+     - The input runs on metal 3 over a grounded metal 2 shield in both drawn blocks; wire loads kept
+       for the routes between blocks.
+     - Extracted coupling from in to vd 0.026 fF, to vg 0.41 fF, to csa_out and vgr none (Magic,
+       capacitance only), and the gain row on the extracted core.
+   * - tau at ff_hot
+     - With the diode array the units sit at 48 mV of Vds at ff_hot, unsaturated, and tau reads
+       0.66 us.
+     - serious
+     - The drain loop holds the drains 140 mV (PTAT) above the CSA output.
+     - The tau row at ff_hot (0.830 / 0.883 us).
+   * - XMP5
+     - The CSA's bias source is 43 mV into triode at ss_cold.
+     - serious
+     - XMNA 20/1 and XMNB 40/2 below it.
+     - ``make margins`` at every corner and crossing (doc/results/margins_*.txt, schematic).
+   * - pole_zero_short
+     - The planted fault (M3 a quarter short) raises the undershoot to 1.52 to 1.73%, under the 2% limit,
+       so the undershoot row does not catch it.
+     - serious
+     - None; the design is not weakened to catch it. The fault now shortens M3 in the schematic and the
+       layout alike (30 of 40 units).
+     - Listed as a miss in signoff/pending; the faults check runs it.
+   * - R1
+     - A VGS/R flat part of I2 moves with the resistor corner, which the kit ties to the MIM corner, so it
+       pushes tau out at the crossings: 0.72 to 0.78 us at ss with cap low.
+     - serious
+     - The flat part is 11% of I2 and falling, and a PTAT-over-resistor part (a fifth of I2) is taken
+       out, so I2 rises with the resistor corner and works against the MIM.
+     - ``make crossings`` (doc/results/crossings.txt); misses are listed under crossings in
+       signoff/pending.
+   * - R2
+     - A tau target of 0.96 to 0.99 us at tt leaves no room for the 1 nA row at ff_hot.
+     - serious
+     - The spread now fits with 3.7% to spare at ff_hot and 5.4% at ss_cold (attempt 4).
+     - The tau row, and ``make decay-ibias``.
+   * - R3
+     - The operating point has a railed state (CSA output at the rail, array off), and start-up at
+       ss_cold escapes it only through M2 as a follower, after 1.19 ms.
+     - serious
+     - XK1 to XK3 pull vgr to vdd while the CSA output is within a threshold of vdd.
+     - The startup row at every corner and crossing; the operating-point runs of doc/failures.rst.
+   * - R4
+     - A compact 100 nA sense pair gives 1.22 uS and 37 degrees at ff_hot.
+     - serious
+     - 10 nA tail and 0.42/4 nfet_01v8 pair, about 0.15 uS.
+     - replica_stability at every corner.
+   * - R5
+     - res_high_po has a positive temperature coefficient here, so Vs reaches 219 mV at ff with cap high.
+     - minor
+     - Rs of 140 kOhm (Vs 140 mV at tt).
+     - The crossing runs (Vs is not printed by a bench; the margins deck prints ref).
+   * - R6
+     - The plan's per-unit capacitance term predicts an effective Cf far below the step's.
+     - minor
+     - The shaping was taken from closed-loop decay runs over temperature, not from the unit study.
+     - ``make decay-corners``.
+   * - R7
+     - The pedestal adds its own shot noise and a matching rise in M2's, about 2q 2 nA in all.
+     - minor
+     - Accepted; the ENC row keeps its margin.
+     - The enc row at every corner.
+

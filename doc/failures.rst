@@ -55,10 +55,9 @@ and more so when cold. The ratio of M2's conductance to I2/(n UT) is 0.85 at -40
 lengths. With the MIM corners in the same direction, tau spreads by a factor of 1.57 between ss_cold and
 ff_hot against the 1.5 that the 0.8 to 1.2 us window allows.
 
-Fix: not made yet. I2 needs a temperature coefficient of about two thirds of PTAT (a PTAT part plus a
-flat part) so that R is flat, and the tau row stays pending at the extreme corners until then. With the
-native units now used, the array also sits at only 48 mV of Vds at ff_hot (margins run), so it is not
-saturated there; its drains need a level shift above its gates.
+Fix: the array drains are now held 140 mV above the CSA output by the drain loop, and I2 is shaped over
+temperature and over the resistor corner (see "Decay constant over the corners" below). With the diode
+array the units sat at only 48 mV of Vds at ff_hot (margins run), so they were not saturated there.
 
 Mirror ratio of 1/208 from mixed geometries
 -------------------------------------------
@@ -99,3 +98,106 @@ start-up bench settled after 1115 us against the 1000 us limit (with the 2/5 sta
 Fix: with the native units I2 is 42 nA at tt and the capacitor 12 pF, and the bench settles within
 503 us at every corner (sign-off run on revision 45896ed). The start-up still slews on I2, so a power-on path from the supply that
 precharges vg would add margin.
+
+Bias source of the CSA in triode at ss_cold
+-------------------------------------------
+
+XMP5, the PMOS source of the CSA's bias branch, was 43 mV into triode at ss_cold (``make margins``),
+because the lvt nmos pair below it (XMNA, XMNB) needed more gate drive than 1.62 V left at -40 C.
+
+Fix: XMNA became 20/1 (two fingers) and XMNB 40/2 (four fingers). The smallest margin of XMP5 is then
+74 mV at ss_cold and 130 mV at ff_hot (margins bench, schematic).
+
+M2 adds its own capacitance across Cf
+-------------------------------------
+
+The step per charge of the CSA gave an effective Cf of 46.4 fF at tt with the diode array and no
+pedestal, against 50 fF of MIM. With an ideal amplifier, an ideal 50 fF Cf and one unit in place of M2
+(design/feedback_unit.py, doc/results/feedback_unit.txt), a native 2.5/12.5 unit at Vds = 0 adds
+-3.3, -5.7 and -7.5 fF at -40, 27 and 85 C, and the same at ss and ff. The term grows with the unit's
+area (-10.1 fF for 5/12.5 at 27 C) and falls when M2 carries current: with 1 nA through it, -2.6 fF at
+27 C. A pfet_01v8_lvt unit with its well on the CSA output gives -1.1 to -6.6 fF, no better over
+temperature, and nfet_01v8 -25 fF.
+
+Fix: M2 stays two native units and carries a pedestal of 2 nA at 27 C (XPED), so it never rests at
+Vds = 0. The effective Cf is then the MIM minus 0.4 fF at tt, plus 0.5 fF at ss_cold and minus 1.0 fF
+at ff_hot (decay bench, doc/results/decay_corners.txt).
+
+Single pfet units copy I2 with 2.4% of spread
+---------------------------------------------
+
+With two 0.42/20 lvt units at the output of the I2 mirror, the mismatch sigma of tau was 3.7% at tt
+(40 samples) against 2.45% for the array and M2 alone with an ideal I2, so the mirror added about 2.8%.
+The units run near gm/ID 10 at 10 nA, and a 40-sample run of the mirror alone gave 2.4%.
+
+Fix: every I2 device is a stack of four 0.42/20 units (0.42/80 in effect), which runs near gm/ID 5 with
+34 um2 a stack. The mirror alone then gives 0.59% at tt and 0.72% at ss_cold (30 samples).
+
+Replica loop probed across a local loop
+---------------------------------------
+
+The first probe of the drain loop broke it at the array gates, with the compensation capacitor on the
+driving side. There the sense stage and Cc close a positive loop of their own (Cc feeds the sense
+output back to its non-inverting input, vd), so the broken loop was unstable and Tian's ratio read a
+phase that rose to 445 degrees.
+
+Fix: the sense output is its own port of replica_bias, joined to vgr in the channel, and the probe breaks
+the loop there. Every path from the sense output now crosses the break, and the margin reads 69 to 71
+degrees at tt.
+
+Operating point at -40 C with the drain loop closed
+---------------------------------------------------
+
+With the drain loop closed, ngspice's Newton iterations, gmin stepping and source stepping failed at
+-40 C in 10 of 16 operating points (ss and tt, four mismatch seeds, 0 and 1 nA), for every option set
+tried (iteration limits, gmin, rshunt, KLU, pivot tolerances, node sets). Source stepping stalls near
+0.9 V of supply, where the CSA output sits at the rail. The same runs of the diode-array channel all
+converged.
+
+Fix: the decks let ngspice fall back to 2 ms of transient from power-on, which reaches the operating
+point in every case, and each deck still voids a run in which vg and vgr differ by more than 0.1 mV
+after it. The measurement code refuses a log in which a transient fallback did not finish.
+
+Operating point inside the default tolerance drifts
+---------------------------------------------------
+
+At tt the decay bench's CSA output drifted by 0.5 mV during the 2 us before the charge, and back after
+it, so the 0.25 fC decay read 0.99 us instead of 0.90 us. ngspice accepts an operating point within its
+relative tolerance of 1e-3, which is 0.7 mV on the CSA output, and the slow replica loop then settles
+in the transient.
+
+Fix: the configuration sets reltol = 1e-4. The baseline then moves by 0.04 mV, and the run takes no
+longer.
+
+CSA resting at the rail with M2 saturated
+-----------------------------------------
+
+With the pedestal, the channel has a second state: the CSA output at the rail, M2 saturated and
+carrying the pedestal from vg to the input as a follower, and the array off because its source is
+above its gate. A clamp from the CSA output to vgr (an lvt follower) only holds vgr a threshold below
+the rail, which leaves the input below the CSA's balance point at ss_cold.
+
+Fix: XK1 senses the CSA output within a pmos threshold of vdd and XK3 then pulls vgr to vdd, so M2
+conducts fully and pulls the input up. In operation the CSA output is 0.87 V or more below vdd and XK3
+is off.
+
+Decay constant over the corners
+-------------------------------
+
+Each attempt below is a set of decay runs (``signoff sim``, csa_amp and feedback_array extracted, the
+other blocks schematic), tau at 0 / 1 nA.
+
+1. Diode array and PTAT I2 (first landing): 0.66 us at ff_hot and 1.27 us at ss_cold, a spread of 1.92.
+2. Array drains held 140 mV above the CSA output, PTAT I2, 1 nA pedestal: 1.127 / 1.145 us at ss_cold
+   and 0.760 / 0.749 us at ff_hot, a spread of 1.53 against the 1.5 that 0.8 to 1.2 us allows. At tt
+   the temperature alone gave 0.964, 0.899 and 0.880 us at -40, 27 and 85 C.
+3. A falling part in I2 (11%, VGS/R) flattened temperature (0.955 / 0.942 / 0.960 us at -40 / 27 /
+   85 C), and a 2 nA pedestal lifted ff_hot at 0 nA, but the spread stayed at 1.52 (1.212 us at ss_cold
+   with 1 nA, 0.800 us at ff_hot with 0 nA). Beyond the MIM corner, ss_cold read 3.4% long and ff_hot
+   2.2% short, and the falling part itself is 9% low at ss_cold and 13% high at ff_hot against the same
+   temperature at tt.
+4. A PTAT-over-resistor current (n UT ln 8 / R) taken out of the I2 reference, a fifth of I2, makes I2
+   rise with the resistor corner, which the kit ties to the MIM corner: 1.088 / 1.135 us at ss_cold,
+   0.830 / 0.883 us at ff_hot and 0.947 / 1.005 us at tt, a spread of 1.37. This is the circuit now
+   used.
+

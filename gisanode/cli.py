@@ -40,11 +40,16 @@ def format_figures(figures):
     return "\n".join(lines) + "\n"
 
 
-FALLBACK = "Transient op"
+FALLBACK = "Transient op started"
+FALLBACK_DONE = "Transient op finished successfully"
 
 
 def check_run_log():
-    """Inside a sign-off run, refuse an operating point that came from ngspice's transient fallback."""
+    """Inside a sign-off run, refuse an operating point whose transient fallback did not finish.
+
+    The decks let ngspice fall back to a transient from power-on where Newton fails, and check themselves
+    that the slow gate filter has settled (vg against vgr).
+    """
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         return
@@ -54,8 +59,8 @@ def check_run_log():
             text = handle.read()
     except OSError as error:
         raise MeasureError(f"cannot read the simulator log {path}: {error}") from None
-    if FALLBACK in text:
-        raise MeasureError(f"{path}: the operating point came from the transient fallback")
+    if text.count(FALLBACK) != text.count(FALLBACK_DONE):
+        raise MeasureError(f"{path}: the transient fallback of the operating point did not finish")
 
 
 def run(prog, measure, argv=None):

@@ -15,7 +15,8 @@ def measure(table, start, column, idle=1e-6, peak_window=1e-6, nominal_us=1.0, w
     """tau_us = (t22 - t60) / ln(60/22) after the peak, and tau_within = 1 when |tau - nominal| <= within * nominal.
 
     With the injected charge given (C), step_cf_ff is that charge over the peak excursion: the feedback
-    capacitance that the amplifier shows, read before the decay has taken more than a few percent.
+    capacitance that the amplifier shows, read before the decay has taken more than a few percent, and
+    r_mohm is tau over it: the feedback resistance that the decay shows.
     """
     if not nominal_us > 0 or not within >= 0:
         raise MeasureError(f"nominal {nominal_us} us must be positive and tolerance {within} not negative")
@@ -33,6 +34,7 @@ def measure(table, start, column, idle=1e-6, peak_window=1e-6, nominal_us=1.0, w
     figures = {"tau_us": tau_us, "tau_within": int(abs(tau_us - nominal_us) <= within * nominal_us)}
     if charge is not None:
         figures["step_cf_ff"] = 1e15 * charge / peak.amplitude
+        figures["r_mohm"] = tau_us / figures["step_cf_ff"] * 1e3
     return figures
 
 
@@ -46,7 +48,7 @@ def parser():
     p.add_argument("--peak-window", type=float, default=1e-6, help="peak search after the start, s (1e-6)")
     p.add_argument("--nominal", type=float, default=1.0, help="nominal time constant, us (1.0)")
     p.add_argument("--within", type=float, default=0.25, help="relative tolerance for tau_within (0.25)")
-    p.add_argument("--charge", type=float, help="injected charge, C; adds step_cf_ff")
+    p.add_argument("--charge", type=float, help="injected charge, C; adds step_cf_ff and r_mohm")
     return p
 
 

@@ -79,6 +79,7 @@ def parser():
     p.add_argument("--drive", required=True, help="node voltage on the driving side of the probe")
     p.add_argument("--load", required=True, help="node voltage on the loaded side of the probe")
     p.add_argument("--probe", required=True, help="current of the probe source")
+    p.add_argument("--tag", help="put into each figure's name (pm_TAG_deg), for a second probe of the same bench")
     return p
 
 
@@ -89,9 +90,10 @@ def main(argv=None):
     current_run = read_complex(resolve(args.current), names)
     frequency, gain = tian(voltage_run, current_run, args.drive, args.load, args.probe)
     margin, unity = phase_margin(frequency, gain)
-    figures = {"pm_deg": margin, "dc_gain_db": 20 * np.log10(np.abs(gain[0]))}
+    tag = f"_{args.tag}" if args.tag else ""
+    figures = {f"pm{tag}_deg": margin, f"dc_gain{tag}_db": 20 * np.log10(np.abs(gain[0]))}
     if unity is not None:
-        figures["ugf_mhz"] = unity / 1e6
+        figures[f"ugf{tag}_mhz"] = unity / 1e6
     return figures
 
 

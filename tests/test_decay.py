@@ -34,6 +34,8 @@ def test_feedback_capacitance_from_the_step(polarity, amplitude):
     peak = amplitude * float(np.max(np.exp(-(t - START) / 1e-6) - np.exp(-(t - START) / 20e-9)))
     figures = decay.measure(table(t, v=y), START, "v", charge=0.25e-15)
     assert figures["step_cf_ff"] == pytest.approx(0.25e-15 / peak * 1e15, rel=2e-3)
+    # 1 us over the step capacitance, in MOhm
+    assert figures["r_mohm"] == pytest.approx(1e-6 / (0.25e-15 / peak) / 1e6, rel=5e-3)
     assert "step_cf_ff" not in decay.measure(table(t, v=y), START, "v")
 
 

@@ -67,6 +67,17 @@ def test_tian_on_an_ngspice_run(tmp_path):
     assert unity == pytest.approx(expected_unity, rel=0.01)
 
 
+def test_a_tag_names_the_second_probe(tmp_path):
+    deck = os.path.join(CASES, "tian_two_pole.sp")
+    subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, check=True, capture_output=True)
+    common = ["--drive", "v(x)", "--load", "v(y)", "--probe", "i(vprobe)",
+              "--voltage", str(tmp_path / "loop_voltage.txt"), "--current", str(tmp_path / "loop_current.txt")]
+    plain = loop.main(common)
+    tagged = loop.main(common + ["--tag", "vg"])
+    assert set(tagged) == {"pm_vg_deg", "dc_gain_vg_db", "ugf_vg_mhz"}
+    assert tagged["pm_vg_deg"] == plain["pm_deg"]
+
+
 def test_garbled_and_missing_inputs_fail(tmp_path):
     good = " frequency v(x) v(x)\n 1 0.5 0.1\n 10 0.4 0.2\n"
     (tmp_path / "good.txt").write_text(good)

@@ -15,8 +15,16 @@ def test_clean_log_passes(tmp_path, monkeypatch):
     check_run_log()
 
 
-def test_transient_fallback_fails(tmp_path, monkeypatch):
-    (tmp_path / "run.log").write_text("Warning: gmin stepping failed\nTransient op started\nTransient op finished successfully\n")
+def test_finished_transient_fallback_passes(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("Warning: gmin stepping failed\nNote: Transient op started\n"
+                                      "Note: Transient op finished successfully\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    check_run_log()
+
+
+def test_unfinished_transient_fallback_fails(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("Note: Transient op started\nNote: Transient op finished successfully\n"
+                                      "Note: Transient op started\nError: the operating point could not be simulated\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         check_run_log()
