@@ -2,17 +2,18 @@ gisanode datasheet
 ==================
 
 gisanode is a charge-sensitive amplifier and semi-Gaussian shaper for one silicon-drift-detector anode.
-The anode charge is integrated on a 50 fF MIM capacitor. The feedback resistor M2 is one weak-inversion
-unit whose gate is set by 32 diode-connected copies of the same unit carrying I2, so its resistance is
-n UT / I2 whatever the threshold or the leakage. Twenty more units (M3) and twenty more capacitor units
-(C1) form the pole-zero network, which turns the CSA output into a current impulse of 20 times the input
-charge into the shaper's summing node. A two-stage op-amp with a bridged-T feedback (Q = 0.707) and a real
+The anode charge is integrated on a 50 fF MIM capacitor. The feedback resistor M2 is two weak-inversion
+units whose gate follows an array of 32 copies of the same unit carrying I2, with their drains held
+140 mV above the CSA output by a small sense loop, so the resistance is 16 UT / I2 whatever the
+threshold or the leakage. Forty more units (M3) and twenty capacitor units (C1) form the pole-zero
+network, which turns the CSA output into a current impulse of 20 times the input charge into the
+shaper's summing node. A two-stage op-amp with a bridged-T feedback (Q = 0.707) and a real
 pole Ro Co shapes it, and an NMOS follower drives the pad.
 
-Figures in this document come from the schematic with junction areas and estimated wire loads. Each names
-the run that made it. "Sign-off run" is one whole ``signoff run signoff/gisanode.toml`` on revision
-45896ed (2026-12-23), and "margins run" is ``signoff sim signoff/gisanode.toml margins`` at each corner on
-the same circuits.
+csa_amp and feedback_array are simulated from their capacitance extraction (Magic) and the other
+blocks from the schematic with junction areas and estimated wire loads. Each figure names the run that
+made it. "Sign-off run" is one whole ``signoff run signoff/gisanode.toml`` on revision REV
+(2026-12-23), and "margins run" is ``make margins`` (schematic of every block) on the same circuits.
 
 Ports
 -----
@@ -157,22 +158,25 @@ Blocks
      - Supply current at tt
    * - csa_amp
      - folded cascode with a cascoded 600/0.15 input device at 1 mA, PMOS source and cascode, cascoded
-       NMOS sink
+       NMOS sink; drawn, 99.7 by 154.4 um
      - 1.11 mA
    * - feedback_array
-     - 32 array units, M2 and 20 M3 units, native nfet_05v0_nvt 2.5/12.5, dummies at both ends
-     - 42 nA of I2 and 26 nA through M3
+     - 32 array units, two M2 and 40 M3 units, native nfet_05v0_nvt 2.5/12.5, dummies at both ends, and
+       the 2 nA pedestal sink; one row of 76 units, 278.7 by 26.1 um
+     - 21 nA of I2 and about 26 nA through M3
    * - feedback_caps
      - Cf and twenty C1 units, 50 fF MIM each
      - none
    * - replica_bias
-     - 10 uA copies of ibias for the blocks, I2 (ibias/24 then 4/40), vref and the 75 us gate filter
-     - 0.06 mA
+     - 10 uA copies of ibias for the blocks, I2 (a PTAT part, a falling VGS/R part and a PTAT-over-resistor
+       part taken out, then 2/38 stacks), the drain sense loop and its 140 mV step, the pedestal
+       reference, the start-up kick, vref and the 72 us gate filter
+     - 0.07 mA
    * - shaper_opamp
      - NMOS lvt input pair, PMOS lvt second stage, 120 fF Miller capacitor
      - 0.35 mA
    * - shaper_network
-     - bridged-T (RT 232 kOhm twice, C2 79 fF, C3 158 fF) and Ro Co (39.5 kOhm, 1.0 pF)
+     - bridged-T (RT 242 kOhm twice, C2 75 fF, C3 150 fF) and Ro Co (39.5 kOhm, 1.0 pF)
      - none
    * - output_buffer
      - nfet_01v8_lvt follower, 160/0.15, with an NMOS sink
@@ -197,17 +201,40 @@ vref is the gate voltage of one finger of the output follower, at the follower's
 body bias, on top of a PTAT drop across 50 kOhm of res_high_po. The output therefore rests near that
 drop, and the follower's sink keeps at least 0.15 V at 2 fC at every corner.
 
-I2 is PTAT, so n UT / I2 would be flat over temperature. Two effects of the kit model spread it. The
-subthreshold current rises with Vds, so the diode-connected array carries more than M2 at zero Vds for
-the same gate voltage, more so when cold. The native unit's low threshold leaves the array only 48 mV of
-Vds at ff_hot (0.15 V at tt and 0.26 V at ss_cold, margins run), which is 1.5 UT, so the array is not
-saturated there and M2 reads low. With the MIM corners in the same direction tau spreads from 0.66 us at
-ff_hot to 1.27 us at ss_cold. A level shift that keeps the array saturated and a temperature shaping of
-I2 are needed and are not built yet.
+The array drains are held 140 mV (PTAT) above the CSA output, which keeps the units saturated at every
+corner whatever their threshold. An nfet_01v8 differential pair compares the array drain with a step
+of 1 uA through 140 kOhm of res_high_po above the CSA output and drives the array gates. A 1 pF MIM
+capacitor from the drain to the gates makes the array act as a diode above the loop's 15 kHz, so vgr
+follows the CSA output during a pulse as the diode-connected array did. The loop probe breaks it at the
+sense output, a port of replica_bias that the channel joins to vgr.
 
-Every device carries junction areas and perimeters. The channel netlist carries estimated wire loads of
-30 fF on csa_out, 20 fF on sum and 15 fF on amp, marked in cells/channel.spice, to be removed when the
-blocks are drawn.
+I2 has three parts. A PTAT unit of ibias sets most of it. A falling VGS/R current (13% of I2 at 27 C)
+offsets the kit's temperature terms, M2's own capacitance across Cf and the ratio of the array's current
+to M2's conductance. A PTAT current through a resistor, n UT ln 8 / R and a fifth of I2, is taken out,
+so that I2 rises with the resistor corner. The kit ties the MIM corner to the resistor corner, so this
+part works against the +15.8% and -14.3% of Cf. A 2 nA PTAT pedestal flows out of the input through M2,
+so M2 never rests at Vds = 0, where its capacitance term is largest. doc/failures.rst gives the
+recorded attempts behind these values.
+
+The CSA has a second rest state with its output at the rail, M2 saturated and the array off. XK1 senses
+the CSA output within a threshold of vdd and XK3 then pulls vgr to vdd. The gate filter must then
+discharge through the sense stage's 10 nA tail, which makes the start-up slow (see Performance).
+
+The operating point of the closed loops is hard for ngspice's Newton iterations at -40 C, so the decks
+fall back to 2 ms of transient from power-on and void a run in which vg and vgr differ by more than
+0.1 mV after it.
+
+Every device carries junction areas and perimeters. The drawn blocks bring their own extracted
+capacitance. The channel netlist keeps estimated wire loads for the routes between blocks that are not
+drawn: 30 fF on csa_out, 20 fF on sum and 15 fF on amp. The input runs on metal 3 over a grounded metal 2
+shield, and extraction gives 0.026 fF from it to the array drain, 0.41 fF to vg and none to csa_out or
+vgr.
+
+.. image:: img/csa_amp_layout.png
+
+.. image:: img/feedback_array_layout.png
+
+The layout pictures are made by ``make layout-png`` from the GDS that the layout scripts write.
 
 Saturation margins
 ------------------

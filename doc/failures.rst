@@ -199,5 +199,32 @@ other blocks schematic), tau at 0 / 1 nA.
 4. A PTAT-over-resistor current (n UT ln 8 / R) taken out of the I2 reference, a fifth of I2, makes I2
    rise with the resistor corner, which the kit ties to the MIM corner: 1.088 / 1.135 us at ss_cold,
    0.830 / 0.883 us at ff_hot and 0.947 / 1.005 us at tt, a spread of 1.37. This is the circuit now
-   used.
+   used, with a 2 nA pedestal.
+5. M2 of four units (and M3 of eighty, I2 halved) for the mismatch row, with a 4 nA pedestal: 1.118 /
+   1.178 us at ss_cold, 0.890 / 0.956 us at ff_hot, and a sigma of tau of 2.97% at ss_cold (40
+   samples). It was not kept: the pedestal raised ENC to 133 / 126 / 138 e- at tt / ss_cold / ff_hot, and
+   the halved I2 brought the array drain pole down to about 20 kHz, so the drain loop read 49 to 53
+   degrees, with 1 pF or 3 pF of Cc.
 
+Mismatch of tau with two M2 units
+---------------------------------
+
+With M2 of two units the sigma of tau at ss_cold is 4.2% at 0 nA and 4.4% at 1 nA (40 samples, attempt 4
+above), against 3.66% with the diode array and the same I2 stacks. The threshold difference between M2
+and the array (3.2% alone at -40 C, feedback unit study) and the added PTAT-over-resistor and falling
+paths account for it. All 80 samples stay within 25% of 1 us, so the mismatch row is met; the sigma row
+is listed in signoff/pending, and attempt 5 shows the way (four M2 units) together with its cost.
+
+Start-up slews on the sense tail
+--------------------------------
+
+With the drain loop the start-up bench settled after 1417 us at tt (M2 of four units) and 1626 us (two
+units), against 1000 us. The CSA comes off the rail after about 300 us, while the start-up kick holds vgr
+and vg at vdd. vg must then fall by 0.6 V through the gate filter, and vgr is pulled down only by the
+sense stage's 10 nA tail, so 12 pF takes about 1 ms. A 30 nA tail with a pfet clamp that pulls vgr back to
+a threshold above vd settled after 621 us at tt and 1058 us at ff_hot, but at ss_cold it ended in a second
+state with the CSA output 0.68 V above its operating point, and the faster sense took the loop margin to
+51 to 56 degrees.
+
+Fix: not made. The start-up row is listed in signoff/pending. A kick that lifts vgr only to a threshold
+above the CSA output, rather than to vdd, would leave the filter little to discharge.
