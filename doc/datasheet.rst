@@ -12,8 +12,9 @@ pole Ro Co shapes it, and an NMOS follower drives the pad.
 
 csa_amp and feedback_array are simulated from their capacitance extraction (Magic) and the other
 blocks from the schematic with junction areas and estimated wire loads. Each figure names the run that
-made it. "Sign-off run" is one whole ``signoff run signoff/gisanode.toml`` on revision REV
-(2026-12-23), and "margins run" is ``make margins`` (schematic of every block) on the same circuits.
+made it. "Sign-off run" is one whole ``signoff run signoff/gisanode.toml`` on revision 21ed53b
+(2026-12-23), run by ``.ci/run`` on a clean clone, and "margins run" is ``make margins`` (schematic of every
+block) on the same circuits.
 
 Ports
 -----
@@ -26,11 +27,12 @@ Ports
      - Description
    * - in
      - input
-     - anode; rests at the input device's gate voltage (0.58 to 0.71 V over the corners, margins run)
+     - anode; rests at the input device's gate voltage (0.58 to 0.71 V over the corners, margins run of the
+       first landing, revision 45896ed; not read again since)
    * - out
      - output
-     - negative-going pulse, about 95 mV/fC at tt, into 2 pF; rests at 0.56 V at tt, 0.44 V at ss_cold
-       and 0.66 V at ff_hot (margins run)
+     - negative-going pulse, 95 mV/fC at tt (sign-off run), into 2 pF; rests near 0.56 V at tt, 0.44 V at
+       ss_cold and 0.66 V at ff_hot (margins run of revision 45896ed; not read again since)
    * - ibias
      - input
      - 10 uA at 27 C, proportional to absolute temperature, sourced into the pin; the pin sits at 0.72 to
@@ -46,8 +48,8 @@ Operating conditions
 --------------------
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot
-(ff, 1.98 V, 85 C, resistors and capacitors low). The supply current is 1.71 mA at tt, 1.26 mA at ss_cold
-and 2.10 mA at ff_hot, ibias excluded (margins run).
+(ff, 1.98 V, 85 C, resistors and capacitors low). The channel takes 3.10 mW at tt, 1.72 mA from 1.8 V
+(sign-off run).
 
 Performance
 -----------
@@ -64,80 +66,88 @@ The table gives the sign-off run's figures at 0 and 1 nA of leakage where the ro
      - ff_hot
    * - ENC at 1 nA (e- rms)
      - at most 150
-     - 110
-     - 104
-     - 118
+     - 122
+     - 116
+     - 128
    * - decay constant (us)
      - 0.8 to 1.2
-     - 0.99, 0.93
-     - 1.27, 1.15
-     - 0.66, 0.66
+     - 0.95, 1.00
+     - 1.09, 1.13
+     - 0.83, 0.88
+   * - mismatch yield of tau, 40 samples
+     - at least 0.95
+     - 
+     - 1.0, 1.0
+     - 
+   * - sigma of tau, 40 samples (%)
+     - at most 3.5 (project row)
+     - 
+     - 4.3, 4.5
+     - 
    * - gain (mV/fC)
      - 80 to 120
-     - 96.6, 94.2
-     - 84.7, 83.6
-     - 106.4, 102.9
+     - 95.3, 94.9
+     - 86.0, 85.8
+     - 101.5, 100.9
    * - INL over 0 to 2 fC (%)
      - at most 1
-     - 0.58, 0.19
-     - 0.31, 0.09
-     - 0.94, 0.42
+     - 0.13, 0.07
+     - 0.08, 0.07
+     - 0.22, 0.11
    * - undershoot (%)
      - at most 2
-     - 0.60, 0.46
-     - 0.70, 0.53
-     - 0.47, 0.50
+     - 0.27, 0.28
+     - 0.38, 0.40
+     - 0.22, 0.21
    * - peaking time (ns)
      - 45 to 55 at tt
-     - 50.3, 50.2
-     - 60.1, 60.1
-     - 41.9, 41.8
+     - 51.4, 51.4
+     - 61.2, 61.3
+     - 43.0, 43.1
    * - power (mW)
      - at most 4 at tt
-     - 3.08
-     -
-     -
-   * - lowest op-amp output at 2 fC (V)
-     - at least 0.25
-     - 0.67, 0.68
-     - 0.71, 0.71
-     - 0.58, 0.60
+     - 3.10
+     - 
+     - 
    * - CSA open-loop gain (dB)
      - at least 70
-     - 78.8
-     - 77.9
-     - 76.9
+     - 79.0
+     - 78.9
+     - 76.7
    * - CSA loop phase margin (deg), crossover (MHz)
      - at least 60
-     - 99.4, 52
-     - 104.3, 55
-     - 95.8, 45
+     - 95.1, 46
+     - 99.0, 48
+     - 92.5, 41
    * - shaper loop phase margin (deg), crossover (MHz)
      - at least 60
-     - 80.5, 179
-     - 89.3, 176
-     - 75.8, 172
+     - 84.0, 128
+     - 92.0, 124
+     - 79.8, 130
    * - op-amp GBW (MHz)
      - at least 1000 at ss_cold
-     - 1329
-     - 1117
-     - 1455
-   * - replica loop phase margin (deg)
+     - 1330
+     - 1118
+     - 1456
+   * - replica loop phase margin (deg), crossover (kHz)
      - at least 60
-     - 180
-     - 180
-     - 180
+     - 70.8, 69.4; 15
+     - 70.9, 69.0; 13
+     - 69.7, 68.6; 16
    * - start-up settling (us)
      - at most 1000
-     - 440
-     - 503
-     - 414
+     - 1677
+     - no value
+     - over 2000
 
 The op-amp GBW is the largest product of open-loop gain and frequency below the op-amp's unity-gain
 frequency, measured on an open-loop copy that carries the network, follower and pad. The unity-gain
-frequency itself is 724 to 775 MHz, because the second stage's pole and the Miller zero bend the gain
-there (sign-off run, shaper_loop bench). The decay constant misses at ss_cold and ff_hot, and its
-mismatch yield at ss_cold is 0.43 at 0 nA and 0.95 at 1 nA (40 samples); signoff/pending lists the misses.
+frequency itself is 722 to 774 MHz, because the second stage's pole and the Miller zero bend the gain
+there (sign-off run, shaper_loop bench). The replica loop is broken at the sense output; its second
+figure, with the loop broken at vg, is 107 to 138 degrees. The start-up row is missed: after the start-up
+kick the gate filter is pulled down only by the sense stage's tail, the ff_hot record ends 24.9 mV short
+of the operating point, and at ss_cold the bench's own operating point does not settle within the 2 ms
+fallback. The sigma of tau is missed too; signoff/pending lists both.
 
 .. image:: img/pulse_tt.png
 
@@ -239,7 +249,9 @@ The layout pictures are made by ``make layout-png`` from the GDS that the layout
 Saturation margins
 ------------------
 
-``make margins`` lists Vds minus Vdsat of every transistor at each corner in doc/results. Weak-inversion
-feedback units, triode filter strings and MOS capacitors are listed but not checked. At ss_cold the
-input-cascode bias source of csa_amp (XMP5) is 43 mV into triode; every other checked device keeps at
-least 76 mV at ss_cold and 116 mV at the other corners.
+``make margins`` lists Vds minus Vdsat of every transistor at each corner and crossing in doc/results,
+on the schematic. Weak-inversion feedback units, triode filter strings, the upper units of the I2 stacks,
+the start-up switches and MOS capacitors are listed but not checked. Every checked device keeps at least
+126 mV at tt and 144 mV at ff_hot. At ss_cold the pfet mirror of the falling-current generator (XV4) is
+7.5 mV into triode and XV2 keeps 34 mV; at ss with cap low they are 63 and 19 mV into triode, at ss and
+85 C the op-amp's XM6 keeps 20 mV and the CSA's XMN3 32 mV. These misses are listed in signoff/pending.

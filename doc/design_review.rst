@@ -93,8 +93,8 @@ of the first landing, with single-bench runs on a copy (schematic), found faults
 findings after them. The drain loop that answers G1 and G4 changed the architecture, so its plan was
 reviewed in turn by a reviewer who had no part in it and got only the specification, the architecture
 and the netlists. That review built the plan's loop on a copy and found R1 to R7. Figures in the last
-column come from single-bench runs of ``signoff sim`` with csa_amp and feedback_array extracted and
-the other blocks schematic, unless the row says otherwise.
+column come from the sign-off run on revision 21ed53b (csa_amp and feedback_array extracted, the other
+blocks schematic), unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -120,14 +120,15 @@ the other blocks schematic, unless the row says otherwise.
      - fatal
      - I2 from stacks of four 0.42/20 units (0.6% against 2.4% for single units); ss_cold nominal at
        1.09 / 1.14 us.
-     - tau_mismatch and tau_sigma at ss_cold, 40 samples at 0 and 1 nA.
+     - tau_mismatch at ss_cold (1.0 at 0 and 1 nA, met) and tau_sigma beside it (4.3 and 4.5%, missed and
+       listed in signoff/pending).
    * - G3
      - INL at ff_hot reads 1.05% at 0 nA with the array saturated, 0.42% at 1 nA, with M2 resting at
        Vds = 0.
      - serious
      - 2 nA PTAT pedestal out of the input (XPED), so M2 always carries current; its capacitance term
        falls from -10 to -1 fF.
-     - The inl row at every corner, 0 and 1 nA.
+     - The inl row at every corner, 0 and 1 nA: 0.07 to 0.22%.
    * - G4
      - The loop has two high-impedance nodes (array drain, vgr); a plain sense stage crosses at 0.35 to
        1 MHz with 4 to 10 degrees; the landed probe broke a loop outside it.
@@ -154,7 +155,9 @@ the other blocks schematic, unless the row says otherwise.
      - The CSA's bias source is 43 mV into triode at ss_cold.
      - serious
      - XMNA 20/1 and XMNB 40/2 below it.
-     - ``make margins`` at every corner and crossing (doc/results/margins_*.txt, schematic).
+     - ``make margins`` at every corner and crossing (doc/results/margins_*.txt, schematic): XMP5 keeps
+       its margin; the new falling-current generator and two devices at ss and 85 C miss 50 mV and are
+       listed in signoff/pending.
    * - pole_zero_short
      - The planted fault (M3 a quarter short) raises the undershoot to 1.52 to 1.73%, under the 2% limit,
        so the undershoot row does not catch it.
@@ -179,8 +182,9 @@ the other blocks schematic, unless the row says otherwise.
      - The operating point has a railed state (CSA output at the rail, array off), and start-up at
        ss_cold escapes it only through M2 as a follower, after 1.19 ms.
      - serious
-     - XK1 to XK3 pull vgr to vdd while the CSA output is within a threshold of vdd.
-     - The startup row at every corner and crossing; the operating-point runs of doc/failures.rst.
+     - XK1 to XK3 pull vgr to vdd while the CSA output is within a threshold of vdd. Start-up is then
+       slewed by the sense tail and misses 1000 us (1677 us at tt); listed in signoff/pending.
+     - The startup row at every corner; the operating-point runs of doc/failures.rst.
    * - R4
      - A compact 100 nA sense pair gives 1.22 uS and 37 degrees at ff_hot.
      - serious

@@ -119,8 +119,12 @@ area (-10.1 fF for 5/12.5 at 27 C) and falls when M2 carries current: with 1 nA 
 27 C. A pfet_01v8_lvt unit with its well on the CSA output gives -1.1 to -6.6 fF, no better over
 temperature, and nfet_01v8 -25 fF.
 
+The same term set the INL at ff_hot, 0.94% at 0 nA in the first landing against 0.42% at 1 nA: at
+Vds = 0 it is largest and changes most with the CSA output during a pulse, so the gain bends with the
+charge, and more at 85 C where the term is largest.
+
 Fix: M2 stays two native units and carries a pedestal of 2 nA at 27 C (XPED), so it never rests at
-Vds = 0. The effective Cf is then the MIM minus 0.4 fF at tt, plus 0.5 fF at ss_cold and minus 1.0 fF
+Vds = 0. The INL at ff_hot is then 0.22% at 0 nA and 0.11% at 1 nA (sign-off run on 21ed53b). The effective Cf is then the MIM minus 0.4 fF at tt, plus 0.5 fF at ss_cold and minus 1.0 fF
 at ff_hot (decay bench, doc/results/decay_corners.txt).
 
 Single pfet units copy I2 with 2.4% of spread
@@ -225,6 +229,9 @@ sense stage's 10 nA tail, so 12 pF takes about 1 ms. A 30 nA tail with a pfet cl
 a threshold above vd settled after 621 us at tt and 1058 us at ff_hot, but at ss_cold it ended in a second
 state with the CSA output 0.68 V above its operating point, and the faster sense took the loop margin to
 51 to 56 degrees.
+
+The sign-off run on 21ed53b read 1677 us at tt, 24.9 mV still to go at ff_hot after 2 ms, and no value at
+ss_cold, whose operating point did not settle within the 2 ms fallback.
 
 Fix: not made. The start-up row is listed in signoff/pending. A kick that lifts vgr only to a threshold
 above the CSA output, rather than to vdd, would leave the filter little to discharge.
