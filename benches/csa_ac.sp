@@ -12,7 +12,6 @@ xanode in 0 anode
 xch in out ibias vdd 0 gate csa_out csa_out sum sum amp amp vg vg vgr vgr channel_probe
 cload out 0 2p
 
-
 * loop closed for DC through the resistor, signal through the capacitor; both settle within the 2 ms of a
 * transient operating point, and the gain is read against the gate itself
 rbreak in gate 10meg

@@ -12,7 +12,6 @@ xanode in 0 anode
 xch in out ibias vdd 0 channel
 cload out 0 2p
 
-
 * 0.25 fC in 5 ns
 isig in 0 pwl(0 0 2u 0 2.0005u {0.25*qscale} 2.005u {0.25*qscale} 2.0055u 0)
 
