@@ -1,6 +1,6 @@
-.subckt anode in vss
+.subckt anode in vss params: cdet=0.8p
 * anode, bond and protection
-cdet in vss 0.8p
+cdet in vss {cdet}
 
 * leakage out of the anode
 ileak in vss {ileak}

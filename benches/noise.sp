@@ -1,22 +1,23 @@
 gisanode equivalent noise charge
 .include ../cells/channel.spice
 .include fixture.spice
-.param ileak=1n ibias_scale=1 qscale=200n
+.param ileak=1n ibias_scale=1 qscale=200n cdet=0.8p
 
 * supply
 vsupply vdd_pad 0 {vdd}
 rsupply vdd_pad vdd 0.5
 
 xbias ibias 0 bias_source
-xanode in 0 anode
+xanode in 0 anode cdet={cdet}
 xch in out ibias vdd 0 channel
 cload out 0 2p
 
 
 * leakage shot noise
 * Sources are silent in .noise, so a resistor of 2kT/(q ileak) makes the 2 q ileak density
-* and a CCCS copies its current into the anode.
-rshot 0 shot {2*1.380649e-23*(temper+273.15)/(1.602176634e-19*max(ileak, 1e-18))}
+* and a CCCS copies its current into the anode. The resistor scales with T through tc1, since a value
+* written with temper turns it into a noiseless behavioural resistor.
+rshot 0 shot {2*1.380649e-23*300.15/(1.602176634e-19*max(ileak, 1e-18))} tc1={1/300.15}
 vshot shot 0 0
 fshot in 0 vshot 1
 

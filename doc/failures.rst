@@ -235,3 +235,17 @@ ss_cold, whose operating point did not settle within the 2 ms fallback.
 
 Fix: not made. The start-up row is listed in signoff/pending. A kick that lifts vgr only to a threshold
 above the CSA output, rather than to vdd, would leave the filter little to discharge.
+
+Leakage shot noise missing from the noise bench
+-----------------------------------------------
+
+The noise bench made the leakage's shot noise with a resistor of 2kT/(q ileak) written with ``temper``.
+ngspice turns a resistor whose value holds ``temper`` into a behavioural resistor, which is noiseless, so
+the ENC row was judged without the 2 q ileak term (about 19 e- of the total at tt). A one-resistor deck
+showed it: the input noise equalled that of the load alone. The per-device list of the model's noise runs,
+which had no entry for the resistor, first pointed to it.
+
+Fix: the resistor is 2kT/(q ileak) at 300.15 K with tc1 = 1/300.15, so that it scales with T and stays a
+plain resistor. The same deck gives exactly 2 q ileak at -40, 27 and 85 C. With the term, the model bench's
+channel run reads 123.7 e- at tt, 117.6 e- at ss_cold and 129.5 e- at ff_hot against 122, 116 and 128 e- in
+the sign-off run on 21ed53b.

@@ -71,3 +71,33 @@ leaves a marker without values, and the parse fails. ngspice's BSIM4 reports a p
 with the sign of an nfet's, so the margin is |vds| - vdsat for both types; a negative vds means source and
 drain are swapped. Figures: `devices`, `checked` (not matched by `--triode`), `flagged` (checked and below the
 threshold) and `min_margin_mv` over the checked devices; `--table` prints every device instead.
+
+## model
+
+    python -m gisanode.model_bench        # a command bench; needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_TEMP
+
+The bench writes two decks into `$SIGNOFF_DIR`, each with the corner's header and netlist after its title,
+runs them in ngspice, and fails on any ngspice error, an unfinished transient fallback or a missing output.
+
+| deck | source | what it gives |
+|---|---|---|
+| blocks.sp | benches/model/blocks.sp | the channel split at the summing node (benches/model/model_probe.spice): the front end into a summing node held at vref, the shaper with a copy of C1 on its own summing node |
+| channel.sp | benches/noise.sp | the whole channel: .noise at `out` and a 1 fC pulse, both at 1 nA |
+
+Parameters (gisanode.extract), all from blocks.sp:
+
+| parameter | from |
+|---|---|
+| Cf, tau, rise | fit of the CSA output after 0.25 fC to the boxed two-pole step, with the gate filter's slow drift beside it |
+| C1/Cf, G3/G2 | the current into the held summing node: its fast charge and its exp(-t/tau) tail |
+| op-amp gain and GBW | A = -v(amp)/v(sum) in the shaper's AC run; GBW is 10 times the frequency where A falls through 10 |
+| RT, tau0, Q | fit of the op-amp output after 20 fC into the summing node to the model's bridged-T with that op-amp |
+| Ro Co; follower gain and pole | -3 dB points of v(shp)/v(amp) and v(out)/v(shp) |
+| Ct, series white, flicker at 1 MHz and its slope, parallel density | one fit of the front end's input noise with 0.8 and 1.2 pF at the input |
+| pedestal | the parallel density less the leakage, counted twice, and 4kT Cf/tau |
+| shaper noise | the output noise of the shaper and follower alone |
+
+The capacitance on the shaper's summing node is taken as C1 = (C1/Cf) Cf; the op-amp's input and the wire
+are left out. `model.json` in the run folder holds the parameters. Figures: `peak_error_pct` (the model's
+1 fC peak against the channel's), `model_peak_mv`, `channel_peak_mv`, `model_peaking_ns`,
+`channel_peaking_ns`, `model_enc_e`, `channel_enc_e`, and the parameters.
