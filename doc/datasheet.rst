@@ -5,16 +5,20 @@ gisanode is a charge-sensitive amplifier and semi-Gaussian shaper for one silico
 The anode charge is integrated on a 50 fF MIM capacitor. The feedback resistor M2 is two weak-inversion
 units whose gate follows an array of 32 copies of the same unit carrying I2, with their drains held
 140 mV above the CSA output by a small sense loop, so the resistance is 16 UT / I2 whatever the
-threshold or the leakage. Forty more units (M3) and twenty capacitor units (C1) form the pole-zero
-network, which turns the CSA output into a current impulse of 20 times the input charge into the
-shaper's summing node. A two-stage op-amp with a bridged-T feedback (Q = 0.707) and a real
-pole Ro Co shapes it, and an NMOS follower drives the pad.
+threshold. Forty more units (M3) and twenty capacitor units (C1) form the pole-zero network, which turns
+the CSA output into a current impulse of about 19 times the input charge into the shaper's summing node.
+A two-stage op-amp with a bridged-T feedback (Q = 0.707) and a real pole Ro Co shapes it, and an NMOS
+follower drives the pad. The output is a negative-going pulse of 95 mV/fC that peaks 51 ns after the
+charge at tt.
 
-csa_amp and feedback_array are simulated from their capacitance extraction (Magic) and the other
-blocks from the schematic with junction areas and estimated wire loads. Each figure names the run that
-made it. "Sign-off run" is one whole ``signoff run signoff/gisanode.toml`` on revision 21ed53b
-(2026-12-23), run by ``.ci/run`` on a clean clone, and "margins run" is ``make margins`` (schematic of every
-block) on the same circuits.
+The channel has no logic. Bias, gain and shaping are fixed, and there is no register, clock or sequencer,
+so no logic bench, digital flow or logic fault applies to it.
+
+csa_amp and feedback_array are simulated from their capacitance extraction (Magic) and the other blocks
+from the schematic with junction areas and estimated wire loads. Each figure names the run that made it.
+"Sign-off run" is one whole ``signoff run signoff/gisanode.toml`` on revision e3eb58b (2026-12-23), run by
+``.ci/run`` on a clean clone with an empty home folder. "Margins run" is ``make margins`` (schematic of
+every block), and the records in doc/results name their own runs.
 
 Ports
 -----
@@ -44,118 +48,175 @@ Ports
      - ground
      - ground and substrate
 
+
 Operating conditions
 --------------------
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot
-(ff, 1.98 V, 85 C, resistors and capacitors low). The channel takes 3.10 mW at tt, 1.72 mA from 1.8 V
-(sign-off run).
+(ff, 1.98 V, 85 C, resistors and capacitors low). The detector is 0.8 pF with 0 or 1 nA of leakage, and
+the output drives 2 pF. The channel takes 3.10 mW at tt, 1.72 mA from 1.8 V (sign-off run).
 
 Performance
 -----------
 
-The table gives the sign-off run's figures at 0 and 1 nA of leakage where the row is run at both.
+The table holds every row of the specification at every corner, from the sign-off run's spec/values.csv.
+Where a row is run at 0 and 1 nA of leakage, the cell gives both, in that order. tau_sigma is the
+project's own row beside the mismatch row.
+
+.. include:: spec_table.rst
+
+The start-up row has no entry in values.csv because two of its three runs give no value. Its runs read
+1677 us at tt, 24.9 mV still to settle at the end of the 2 ms record at ff_hot, and at ss_cold the bench's
+own operating point does not settle within the 2 ms fallback, so the run is void. After the start-up kick
+the gate filter is pulled down only by the sense stage's 10 nA tail. The sigma of tau reads 4.3 and 4.5%
+at ss_cold against 3.5%, while every mismatch sample stays within 25% of 1 us. The 100 e- stretch row is
+missed. All three are listed in signoff/pending, as is the planted fault pole_zero_short, which the
+undershoot row does not catch (0.58 to 1.49% with the fault, against the 2% limit).
+
+The shaper op-amp's GBW is 1262 MHz at tt, 1079 MHz at ss_cold and 1374 MHz at ff_hot (model bench,
+10 times the frequency where its open-loop gain in the channel falls through 10). The replica loop is
+broken at the sense output; broken at vg it reads 107 to 138 degrees (sign-off run of revision 21ed53b,
+the same circuit).
+
+.. image:: img/pulse_corners.png
+
+The pulses are the sign-off run's pulse bench at 0 nA (``make plots``).
+
+Noise
+-----
+
+.. image:: img/noise_sources_tt.png
+
+The black curve is the whole channel's output noise at tt and 1 nA (the model bench's channel run). The
+coloured curves are the model's sources, each referred to the output through the model's transfer. The
+flicker noise of the input device dominates near the shaper's band, followed by the channel noise of the
+input device and the parallel noise of M2 and the pedestal sink. ENC by source at tt, from the model:
+86 e- series flicker, 52 e- series white, 52 e- M2, 38 e- pedestal sink, 20 e- shaper and follower,
+19 e- leakage and 5 e- M3, 123 e- in all.
+
+.. image:: img/enc_capacitance.png
+
+ENC grows with the detector capacitance by 50 to 60 e- per pF at 50 ns (model, all corners), and the
+noise-bench runs at tt agree within 1% at 0.2, 0.8 and 2 pF: 92.9, 123.7 and 192.9 e- on transistors
+against 93.6, 122.8 and 191.8 e- from the model (``make record-enc``, doc/results/enc_capacitance.txt).
+The model's curves for 35 and 75 ns scale RT, tau0 and Ro Co. With a small detector the parallel noise
+dominates and a shorter peaking time helps (89 e- at 35 ns against 103 e- at 75 ns, 0.2 pF, tt); with a
+large one the series noise dominates and a longer one helps (185 e- at 75 ns against 207 e- at 35 ns,
+2 pF, tt).
+
+.. image:: img/leakage_tt.png
+
+Leakage adds 2 q I_leak of its own and the same again through M2, so ENC rises from 121 e- at 0 nA to
+151 e- at 10 nA at tt (transistors; the model reads 120 to 148 e-). The decay constant is held only
+near the specified leakage: it reads 0.95, 1.00, 1.07, 1.22 and 1.26 us at 0, 1, 2, 5 and 10 nA on
+transistors, where the model holds it at its fitted 1.10 us (``make record-leakage``,
+doc/results/leakage_tt.txt). Between 2 and 5 nA the decay leaves the 1.2 us of the tau row, which is
+judged at 0 and 1 nA only.
+
+.. image:: img/tau_temperature.png
+
+Over temperature at the typical process the decay constant stays within 0.95 to 1.04 us (``make
+decay-corners``, doc/results/decay_corners.txt).
+
+The Mn K-alpha line at 5.9 keV has a FWHM of 1070 eV at tt, 1017 eV at ss_cold and 1119 eV at ff_hot
+from the transistors' ENC, and 1062, 1014 and 1105 eV from the model's, against a Fano limit of 119 eV
+(3.65 eV per pair, Fano factor 0.118; ``make record-line``, doc/results/line_5900ev.txt). The electronic
+noise dominates the line width.
+
+Transfer
+--------
+
+.. image:: img/transfer_tt.png
+
+Over 0.1 to 2 fC in 0.1 fC steps at tt and 0 nA the transistors give 95.35 mV/fC with an INL of 0.17% of
+full scale; the model's straight line is 95.00 mV/fC, 0.37% lower (``make record-transfer``,
+doc/results/transfer_tt.txt).
+
+Model
+-----
+
+gisanode/model.py holds the channel as equations: the CSA as an integrator on Cf with its rise and
+decay constant, the pole-zero network as C1/Cf and M3's conductance over M2's, the bridged-T with the
+op-amp's measured gain and GBW, Ro Co and the follower, and the noise sources at the input. The model
+bench (``model`` in signoff/gisanode.toml) simulates the channel split at the summing node, fits every
+parameter from those runs at the same corner, and compares the model's 1 fC peak with the whole
+channel's. gisanode/README.md lists how each parameter is measured. The parameters from the sign-off
+run:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Limit
+   * - Parameter
      - tt
      - ss_cold
      - ff_hot
-   * - ENC at 1 nA (e- rms)
-     - at most 150
-     - 122
-     - 116
-     - 128
-   * - decay constant (us)
-     - 0.8 to 1.2
-     - 0.95, 1.00
-     - 1.09, 1.13
-     - 0.83, 0.88
-   * - mismatch yield of tau, 40 samples
-     - at least 0.95
-     - 
-     - 1.0, 1.0
-     - 
-   * - sigma of tau, 40 samples (%)
-     - at most 3.5 (project row)
-     - 
-     - 4.3, 4.5
-     - 
-   * - gain (mV/fC)
-     - 80 to 120
-     - 95.3, 94.9
-     - 86.0, 85.8
-     - 101.5, 100.9
-   * - INL over 0 to 2 fC (%)
-     - at most 1
-     - 0.13, 0.07
-     - 0.08, 0.07
-     - 0.22, 0.11
-   * - undershoot (%)
-     - at most 2
-     - 0.27, 0.28
-     - 0.38, 0.40
-     - 0.22, 0.21
-   * - peaking time (ns)
-     - 45 to 55 at tt
-     - 51.4, 51.4
-     - 61.2, 61.3
-     - 43.0, 43.1
-   * - power (mW)
-     - at most 4 at tt
-     - 3.10
-     - 
-     - 
-   * - CSA open-loop gain (dB)
-     - at least 70
-     - 79.0
-     - 78.9
-     - 76.7
-   * - CSA loop phase margin (deg), crossover (MHz)
-     - at least 60
-     - 95.1, 46
-     - 99.0, 48
-     - 92.5, 41
-   * - shaper loop phase margin (deg), crossover (MHz)
-     - at least 60
-     - 84.0, 128
-     - 92.0, 124
-     - 79.8, 130
+   * - effective Cf (fF)
+     - 48.8
+     - 57.3
+     - 41.2
+   * - decay constant, fitted pole (us)
+     - 1.10
+     - 1.29
+     - 0.96
+   * - CSA rise (ns)
+     - 4.0
+     - 4.1
+     - 4.4
+   * - C1 / Cf, G3 / G2
+     - 18.84, 18.44
+     - 19.28, 19.25
+     - 18.29, 17.84
+   * - RT (kOhm), tau0 (ns), Q
+     - 240, 27.6, 0.741
+     - 257, 33.7, 0.741
+     - 218, 22.0, 0.743
    * - op-amp GBW (MHz)
-     - at least 1000 at ss_cold
-     - 1330
-     - 1118
-     - 1456
-   * - replica loop phase margin (deg), crossover (kHz)
-     - at least 60
-     - 70.8, 69.4; 15
-     - 70.9, 69.0; 13
-     - 69.7, 68.6; 16
-   * - start-up settling (us)
-     - at most 1000
-     - 1677
-     - no value
-     - over 2000
+     - 1262
+     - 1079
+     - 1374
+   * - Ro Co (ns), follower gain
+     - 42.5, 0.867
+     - 51.2, 0.866
+     - 34.2, 0.845
+   * - input capacitance (pF)
+     - 1.55
+     - 1.56
+     - 1.56
+   * - series white, flicker at 1 MHz (nV/rtHz)
+     - 1.23, 3.82
+     - 1.15, 3.83
+     - 1.36, 3.81
+   * - flicker slope
+     - 0.72
+     - 0.75
+     - 0.72
+   * - pedestal from the noise (nA)
+     - 3.8
+     - 3.0
+     - 4.4
+   * - 1 fC peak, model and transistors (mV)
+     - 95.00, 95.15
+     - 85.98, 86.06
+     - 100.96, 101.26
+   * - peaking time, model and transistors (ns)
+     - 51.5, 51.4
+     - 61.2, 61.3
+     - 43.4, 43.1
+   * - ENC at 1 nA, model and transistors (e-)
+     - 122.8, 123.7
+     - 117.1, 117.5
+     - 127.8, 129.5
 
-The op-amp GBW is the largest product of open-loop gain and frequency below the op-amp's unity-gain
-frequency, measured on an open-loop copy that carries the network, follower and pad. The unity-gain
-frequency itself is 722 to 774 MHz, because the second stage's pole and the Miller zero bend the gain
-there (sign-off run, shaper_loop bench). The replica loop is broken at the sense output; its second
-figure, with the loop broken at vg, is 107 to 138 degrees. The start-up row is missed: after the start-up
-kick the gate filter is pulled down only by the sense stage's tail, the ff_hot record ends 24.9 mV short
-of the operating point, and at ss_cold the bench's own operating point does not settle within the 2 ms
-fallback. The sigma of tau is missed too; signoff/pending lists both.
+The model's peak is within 0.3% of the transistors' at every corner. Its decay constant is the pole
+of a fit that keeps the gate filter's slow drift apart, so it reads about 10% above the decay bench's
+60% to 22% figure; it only sets the pole-zero tail. The "pedestal" is the parallel noise left after the
+leakage and M2's 4kT/R, as a current that counts twice (through M2 and its sink). It also holds the
+bias network's share, so it reads above the nominal 2 nA.
 
-.. image:: img/pulse_tt.png
-
-.. image:: img/decay_tt.png
-
-.. image:: img/noise_tt.png
-
-The plots are made by ``make plots`` from tt runs of the pulse, decay and noise benches.
+With C2 built from two units (the planted fault bridge_two_units), the model bench at tt moves the
+model's peak from 95.0 to 59.1 mV and its peaking time from 51.5 to 65.3 ns, tau0 from 27.6 to 39.0 ns
+and Q from 0.741 to 0.526, and the channel follows within 0.1%. The gain row catches the fault at every
+corner (53.3 to 63.8 mV/fC, sign-off run).
 
 Blocks
 ------
@@ -255,3 +316,14 @@ the start-up switches and MOS capacitors are listed but not checked. Every check
 126 mV at tt and 144 mV at ff_hot. At ss_cold the pfet mirror of the falling-current generator (XV4) is
 7.5 mV into triode and XV2 keeps 34 mV; at ss with cap low they are 63 and 19 mV into triode, at ss and
 85 C the op-amp's XM6 keeps 20 mV and the CSA's XMN3 32 mV. These misses are listed in signoff/pending.
+
+Not met and not built
+---------------------
+
+Every row and block of the specification is built. These are not met, each listed in signoff/pending
+with its figure and reason: the start-up row (1677 us at tt, unsettled at ff_hot after 2 ms, void at
+ss_cold; three attempts in doc/failures.rst), the project's sigma-of-tau row (4.3 and 4.5% at ss_cold
+against 3.5%), the 100 e- stretch row (117.5 to 129.5 e-, which gates nothing), the planted fault
+pole_zero_short, which no row catches, the start-up and op-amp GBW at the crossing corners (``make
+crossings``), and saturation margins under 50 mV in five devices at ss_cold and the crossings (``make
+margins``).

@@ -44,7 +44,8 @@ revision 45896ed (schematic); anything not run yet is said so.
      - serious
      - Op-amp GBW at least 1 GHz at ss_cold with 60 degrees of phase margin.
      - The shaper_stability row (75.8 degrees or more), ``shaper_loop.gbw_mhz`` (1117 MHz at ss_cold)
-       and the undershoot row, sign-off run. The model_agreement row is not built yet.
+       and the undershoot row, sign-off run. The model carries the measured GBW, and the model_agreement
+       row holds its peak within 0.3% of the transistors' at every corner (sign-off run on e3eb58b).
    * - F5
      - The kit's nfet_01v8 flicker noise falls as f^-0.84, so the 1/f weighting is about 41, not 3.6,
        and ENC reaches 105 to 160 e- with the first sizing.
@@ -205,4 +206,51 @@ blocks schematic), unless the row says otherwise.
      - minor
      - Accepted; the ENC row keeps its margin.
      - The enc row at every corner.
+
+Model and records
+-----------------
+
+Building the model and its records brought up the faults below. Figures come from the sign-off run on
+revision e3eb58b (csa_amp and feedback_array extracted, the other blocks schematic) or from the record
+named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - shot noise
+     - The noise bench's leakage resistor was written with ``temper``, which ngspice turns into a
+       noiseless behavioural resistor, so the enc row was judged without 2 q ileak (about 19 e- in
+       quadrature at tt).
+     - serious
+     - The resistor is set at 300.15 K and scales with T through tc1 (doc/failures.rst).
+     - tests/test_shot_noise.py (2 q ileak at -40, 27 and 85 C for 1 and 10 nA; the old line fails it),
+       and the enc row.
+   * - model tau
+     - The model's tau is the pole of a fit that carries the gate filter's slow drift beside it, 1.10 us
+       at tt, where the decay bench reads 1.00 us from its 60% and 22% crossings. A 1 fC step decays
+       with a local time constant of 1.5 us at its start, since M2's forward current saturates.
+     - minor
+     - The front end is stepped by 0.25 fC, and the model takes tau only for the pole-zero tail, whose
+       cancellation depends on C1/Cf and G3/G2, both measured. The records print both figures.
+     - doc/results/leakage_tt.txt, model_agreement.
+   * - tau against leakage
+     - Above 1 nA the transistors' tau rises: 1.07, 1.22 and 1.26 us at 2, 5 and 10 nA (tt), while the
+       model holds it flat. The specification judges tau at 0 and 1 nA only.
+     - minor
+     - None in the circuit; the datasheet gives the curve.
+     - ``make record-leakage`` (doc/results/leakage_tt.txt, transistors beside the model).
+   * - bridge_two_units
+     - The planted fault builds C2 from two MIM units. In the model bench at tt (a run on a patched
+       copy) the model's peak falls from 95.0 to 59.1 mV at 1 fC (the channel's from 95.2 to 59.2 mV),
+       tau0 rises from 27.6 to 39.0 ns, Q falls from 0.741 to 0.526 and the peaking time grows from 51.5
+       to 65.3 ns; the agreement stays at 0.1%.
+     - fatal if made
+     - None needed: the gain row catches it at every corner.
+     - The faults check of the sign-off run (fails = spec:gain).
 

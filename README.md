@@ -18,13 +18,13 @@ input. Every block is a hand-written SPICE subcircuit on the kit's devices.
 ## Results
 
 The figures come from one whole run of `signoff run signoff/gisanode.toml` in `.ci/run` on a clean clone
-of revision 21ed53b (2026-12-23). csa_amp and feedback_array are simulated from their extracted layout
+of revision e3eb58b (2026-12-23). csa_amp and feedback_array are simulated from their extracted layout
 (capacitance only), the other blocks from the schematic with junction areas and estimated wire loads.
 Where two values are given they are at 0 and 1 nA of leakage.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ENC, 1 nA (e- rms) | at most 150 (stretch 100) | 122 | 116 | 128 |
+| ENC, 1 nA (e- rms) | at most 150 (stretch 100) | 123.7 | 117.5 | 129.5 |
 | decay constant (us) | 0.8 to 1.2 | 0.95 / 1.00 | 1.09 / 1.13 | 0.83 / 0.88 |
 | mismatch yield of tau at ss_cold | at least 0.95 | | 1.0 / 1.0 | |
 | sigma of tau at ss_cold (%) | at most 3.5 (project row) | | 4.3 / 4.5 | |
@@ -38,13 +38,17 @@ Where two values are given they are at 0 and 1 nA of leakage.
 | shaper loop phase margin (deg) | at least 60 | 84.0 | 92.0 | 79.8 |
 | replica loop phase margin (deg) | at least 60 | 70.8 / 69.4 | 70.9 / 69.0 | 69.7 / 68.6 |
 | start-up settling (us) | at most 1000 | 1677 | no value | over 2000 |
-| model against transistors (%) | at most 5 | not built | | |
+| model against transistors, 1 fC peak (%) | at most 5 | 0.16 | 0.09 | 0.30 |
 
-The start-up row and the sigma of tau are missed, and the model is not built; signoff/pending lists them
-with their figures together with everything else not built yet. At ss_cold the start-up bench's own
+The start-up row and the sigma of tau are missed; signoff/pending lists them with their figures, together
+with the stretch row, the planted fault that no row catches, and the misses of the crossing and margin
+records. At ss_cold the start-up bench's own
 operating point does not settle within the 2 ms transient fallback, so the run gives no value. The
 analog configurations of csa_amp and feedback_array pass whole (DRC, LVS, extraction and their row).
-doc/datasheet.rst gives the ports, the operating point and the design notes.
+The planted faults are three: M3 a quarter short (not caught, listed), C2 of two units (caught by the gain
+row) and, in feedback_array's layout, the pole-zero gates strapped to vgr (caught by LVS).
+doc/datasheet.rst gives the ports, the table of every row at every corner, the curves, the model's
+parameters and the design notes.
 
 ## Use
 
@@ -61,8 +65,12 @@ ngspice, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT` must be ins
 sweep), `make margins` (saturation margin of every transistor at each corner and crossing),
 `make decay-ibias`, `make decay-corners` (decay constant, step feedback capacitance and resistance over
 process and temperature), `make crossings` (each block's short benches at the crossing corners),
-`make layout` and `make layout-png` (GDS of the drawn blocks and their pictures), `make plots` and
-`make signoff` (the whole sign-off run). The results of these targets are kept in doc/results.
+`make layout` and `make layout-png` (GDS of the drawn blocks and their pictures), `make signoff` (the
+whole sign-off run), `make plots` and `make spec-table` (the datasheet's curves and table from the last
+sign-off run's folders), and the records that use the model beside transistor runs: `make record-transfer`
+(0 to 2 fC in 0.1 fC steps), `make record-enc` (ENC against detector capacitance and peaking time),
+`make record-leakage` (tau and ENC from 0 to 10 nA) and `make record-line` (the 5.9 keV line width). The
+results of these targets are kept in doc/results.
 
 ## Sign-off
 
@@ -78,10 +86,10 @@ it needs, runs the tests and then `signoff run` on each configuration in signoff
 | Folder | Contents |
 |---|---|
 | cells | one subcircuit a file: csa_amp, feedback_array, feedback_caps, replica_bias, shaper_opamp, shaper_network, output_buffer, and the parent channel |
-| benches | ngspice decks for the sign-off benches and their fixtures |
-| gisanode | measurement code that turns the decks' waveforms into figures |
+| benches | ngspice decks for the sign-off benches and their fixtures; benches/model holds the model bench's split channel |
+| gisanode | measurement code that turns the decks' waveforms into figures, and the pulse and noise model with its extraction code and bench |
 | tests | tests of the measurement code; tests/cases holds inputs written by the project, tests/faults the planted faults |
 | layout | the gdstk scripts of csa_amp and feedback_array, and the picture script |
-| design | gm/ID tables and their generator, the input device sweep, the margins deck generator, the plots, and the configurations of the crossing, temperature and margins runs |
+| design | gm/ID tables and their generator, the input device sweep, the margins deck generator, the plots, the records and the table generator, and the configurations of the crossing, temperature, margins and record runs |
 | doc | datasheet, design review, design failures, recorded results and plots |
 | signoff | the configuration, the copy of the locked limits and the pending list |
