@@ -4,7 +4,7 @@ from scipy.optimize import least_squares
 
 from gisanode import model
 from gisanode.errors import MeasureError
-from gisanode.waveform import find_peak, mean, window
+from gisanode.waveform import falling_crossing, find_peak, mean, window
 
 # a fit whose rms residual exceeds this share of the excursion is refused
 MAX_RESIDUAL = 0.03
@@ -58,11 +58,9 @@ def fit_charge_amplifier(t, v, start, charge, width=5e-9, idle=1e-6, span=3.0):
     excursion = _excursion(t, v, start, idle, what)
     peak = find_peak(t, excursion, 0.0, start, t[-1], what, floor=1e-6)
     share = peak.polarity * excursion / peak.amplitude
-    after = np.nonzero(share[peak.index:] <= 0.6)[0]
-    later = np.nonzero(share[peak.index:] <= 0.22)[0]
-    if after.size == 0 or later.size == 0:
-        raise MeasureError(f"{what}: the record ends before the output decays to 22% of its peak")
-    guess_tau = (t[peak.index + later[0]] - t[peak.index + after[0]]) / np.log(0.6 / 0.22)
+    t_high = falling_crossing(t, share, 0.6, peak.index, what)
+    t_low = falling_crossing(t, share, 0.22, peak.index, what)
+    guess_tau = (t_low - t_high) / np.log(0.6 / 0.22)
     end = start + span * guess_tau
     if end > t[-1]:
         raise MeasureError(f"{what}: the record ends {t[-1]:.6g} s, before {span} decay constants at {end:.6g} s")

@@ -5,6 +5,7 @@ import json
 import numpy as np
 
 from gisanode.errors import MeasureError
+from gisanode.waveform import find_peak
 
 ELECTRON = 1.602176634e-19
 BOLTZMANN = 1.380649e-23
@@ -134,13 +135,8 @@ def pulse(p, charge, stage=None):
 def peak(p, charge):
     """Signed peak (V) and the time from the charge's start to it (s), refined by a parabola."""
     t, v = pulse(p, charge)
-    k = int(np.argmax(np.abs(v)))
-    if k in (0, POINTS - 1):
-        raise MeasureError("the model pulse has its peak on the edge of its time grid")
-    a, b, c = v[k - 1], v[k], v[k + 1]
-    curvature = a - 2 * b + c
-    shift = 0.5 * (a - c) / curvature if curvature else 0.0
-    return float(b - 0.25 * (a - c) * shift), float(t[k] + shift * STEP)
+    top = find_peak(t, v, 0.0, t[0], t[-1], "model pulse")
+    return top.polarity * top.amplitude, top.time
 
 
 # noise densities at the input, A^2/Hz

@@ -29,8 +29,6 @@ WIDTH = 5e-9
 ADDED_CAPACITANCE = 0.4e-12
 LEAKAGE = 1e-9
 
-INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
-
 
 def write_deck(source, folder, name, header, netlist):
     """Copy a deck with the corner's header and netlist after its title and its includes made absolute."""
@@ -55,16 +53,11 @@ def write_deck(source, folder, name, header, netlist):
 def simulate(deck, folder, outputs):
     """Run ngspice on one deck; any error, unfinished fallback or missing output fails."""
     log = os.path.splitext(deck)[0] + ".log"
-    env = dict(os.environ)
-    if not env.get("SPICE_USERINIT_DIR"):
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write("\n".join(INIT) + "\n")
-        env["SPICE_USERINIT_DIR"] = folder
     for name in outputs:
         if os.path.exists(os.path.join(folder, name)):
             os.remove(os.path.join(folder, name))
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, env=env)
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     with open(log, errors="replace") as handle:
         text = handle.read()
     errors = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
@@ -171,7 +164,7 @@ def measure(folder, header, netlist, temperature):
 def main(argv=None):
     argparse.ArgumentParser(prog="python -m gisanode.model_bench", description=__doc__).parse_args(argv)
     try:
-        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
+        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SPICE_USERINIT_DIR")
         missing = [name for name in names if not os.environ.get(name)]
         if missing:
             raise MeasureError(f"{', '.join(missing)} not set; the bench runs under signoff")

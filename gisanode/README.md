@@ -74,7 +74,7 @@ threshold) and `min_margin_mv` over the checked devices; `--table` prints every 
 
 ## model
 
-    python -m gisanode.model_bench        # a command bench; needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_TEMP
+    python -m gisanode.model_bench        # a command bench; needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_TEMP and signoff's SPICE_USERINIT_DIR
 
 The bench writes two decks into `$SIGNOFF_DIR`, each with the corner's header and netlist after its title,
 runs them in ngspice, and fails on any ngspice error, an unfinished transient fallback or a missing output.
