@@ -16,7 +16,7 @@ so no logic bench, digital flow or logic fault applies to it.
 
 csa_amp and feedback_array are simulated from their capacitance extraction (Magic) and the other blocks
 from the schematic with junction areas and estimated wire loads. Each figure names the run that made it.
-"Sign-off run" is one whole ``signoff run signoff/gisanode.toml`` on revision e3eb58b (2026-12-23), run by
+"Sign-off run" is one whole ``signoff run signoff/gisanode.toml`` on revision 10506ea (2026-12-23), run by
 ``.ci/run`` on a clean clone with an empty home folder. "Margins run" is ``make margins`` (schematic of
 every block), and the records in doc/results name their own runs.
 

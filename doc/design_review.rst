@@ -45,7 +45,7 @@ revision 45896ed (schematic); anything not run yet is said so.
      - Op-amp GBW at least 1 GHz at ss_cold with 60 degrees of phase margin.
      - The shaper_stability row (75.8 degrees or more), ``shaper_loop.gbw_mhz`` (1117 MHz at ss_cold)
        and the undershoot row, sign-off run. The model carries the measured GBW, and the model_agreement
-       row holds its peak within 0.3% of the transistors' at every corner (sign-off run on e3eb58b).
+       row holds its peak within 0.3% of the transistors' at every corner (sign-off run on 10506ea).
    * - F5
      - The kit's nfet_01v8 flicker noise falls as f^-0.84, so the 1/f weighting is about 41, not 3.6,
        and ENC reaches 105 to 160 e- with the first sizing.
@@ -211,7 +211,7 @@ Model and records
 -----------------
 
 Building the model and its records brought up the faults below. Figures come from the sign-off run on
-revision e3eb58b (csa_amp and feedback_array extracted, the other blocks schematic) or from the record
+revision 10506ea (csa_amp and feedback_array extracted, the other blocks schematic) or from the record
 named in the last column.
 
 .. list-table::

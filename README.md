@@ -18,7 +18,7 @@ input. Every block is a hand-written SPICE subcircuit on the kit's devices.
 ## Results
 
 The figures come from one whole run of `signoff run signoff/gisanode.toml` in `.ci/run` on a clean clone
-of revision e3eb58b (2026-12-23). csa_amp and feedback_array are simulated from their extracted layout
+of revision 10506ea (2026-12-23). csa_amp and feedback_array are simulated from their extracted layout
 (capacitance only), the other blocks from the schematic with junction areas and estimated wire loads.
 Where two values are given they are at 0 and 1 nA of leakage.
 
@@ -38,7 +38,7 @@ Where two values are given they are at 0 and 1 nA of leakage.
 | shaper loop phase margin (deg) | at least 60 | 84.0 | 92.0 | 79.8 |
 | replica loop phase margin (deg) | at least 60 | 70.8 / 69.4 | 70.9 / 69.0 | 69.7 / 68.6 |
 | start-up settling (us) | at most 1000 | 1677 | no value | over 2000 |
-| model against transistors, 1 fC peak (%) | at most 5 | 0.16 | 0.09 | 0.30 |
+| model against transistors, 1 fC peak (%) | at most 5 | 0.15 | 0.09 | 0.30 |
 
 The start-up row and the sigma of tau are missed; signoff/pending lists them with their figures, together
 with the stretch row, the planted fault that no row catches, and the misses of the crossing and margin
