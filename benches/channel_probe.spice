@@ -4,7 +4,8 @@
 xcsa gate csa_drive ib_csa vdd vss csa_amp
 xcaps in csa_out sum feedback_caps
 xfb in csa_out vd vgr vg sum vped vss feedback_array
-xbias ibias csa_out vd vgr_drive vgr vg_drive vped vref ib_csa ib_amp ib_buf vdd vss replica_bias
+xbias ibias csa_out vd vgr_drive vgr vg_drive vped vref ib_csa ib_amp ib_buf por porb vdd vss replica_bias
+xpor ibias por porb vdd vss power_on
 xamp vref sum_amp amp_drive ib_amp vdd vss shaper_opamp
 xnet sum amp shp vss shaper_network
 xbuf shp out ib_buf vdd vss output_buffer

@@ -27,6 +27,7 @@ isig in 0 pwl(0 0
 optran 0 1 1 1u 2m 0
 op
 let vg_error = abs(v(xch.vg) - v(xch.vgr))
+echo "op: vg and vgr differ by $&vg_error V"
 if vg_error > 1e-4
   echo "Error: vg and vgr differ by more than 0.1 mV at the operating point"
 end

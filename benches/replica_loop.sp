@@ -25,6 +25,7 @@ iprobe_vg 0 vg_drive dc 0 ac 0
 optran 0 1 1 1u 2m 0
 op
 let vg_error = abs(v(vg_load) - v(vgr_load))
+echo "op: vg and vgr differ by $&vg_error V"
 if vg_error > 1e-4
   echo "Error: vg and vgr differ by more than 0.1 mV at the operating point"
 end

@@ -62,8 +62,9 @@ XMP5 vc1d vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 XMNA vc1d vc1d x1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * 40/2 at 0.12 uA/um: vgs tracks M1's, 80 um2 keeps its flicker noise off M1's drain
 XMNB x1 x1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-* 0.5/20 in triode: 2 MOhm
-XRV vc1d vss vc1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* lvt 0.5/20 in triode, gate at vss: its well sits on vdd, 0.6 to 0.9 V above its source, and a regular pfet kept
+* only 13 mV of overdrive at ff_hot (70 MOhm); the lvt device keeps 0.5 to 0.6 V over the corners, about 2 MOhm
+XRV vc1d vss vc1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 40/20: 6.7 pF, 11 kHz with XRV; M1's gds turns noise on vc1 into drain current
 XCV vss vc1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 .ends

@@ -1,4 +1,4 @@
-.subckt replica_bias ibias csa vd sense vgr vg vped vref ib_csa ib_amp ib_buf vdd vss
+.subckt replica_bias ibias csa vd sense vgr vg vped vref ib_csa ib_amp ib_buf por porb vdd vss
 * ibias input
 XN0_1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XN0_2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -64,7 +64,7 @@ XPB ib_buf pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=
 XNA i2ref ibias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * one unit of XN0, 24 um2 for 1% matching
 XNF i2ref vfd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* a sixteenth of the falling current, about 13% of I2 at 27 C
+* a seventeenth of the falling current, about 12% of I2 at 27 C
 
 XQD1a i2ref i2ref xqd1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XQD1b xqd1_1 i2ref xqd1_2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -222,15 +222,26 @@ XQD38d xqd38_3 i2ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as
 
 * falling current, VGS/R
 XV1 fb fa vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XV2 fc fb fa vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRV fa vss vss sky130_fd_pr__res_high_po w=0.35 l=182
-* 3.4 uA at 27 C, -0.15 %/K; VGS and the resistor move together over the process, so it is flat at ss_cold and
-* ff_hot
-XV3 fc fc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XV4 fb fc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XV2 fc fb fa vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* lvt follower, so that fb, two gate drops up, leaves XV4 130 mV or more of saturation at 1.62 V and -40 C
+XRV fa vss vss sky130_fd_pr__res_high_po w=0.35 l=163
+* 3.8 uA at 27 C, -0.15 %/K; VGS and the resistor move together over the process, so it is flat at ss_cold and
+* ff_hot; its length centres tau, about 1.5% for a tenth of the falling current
+XV3_1 fc fc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=7.38 ps=7.38
+XV3_2 fc fc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=7.38 ps=7.38
+XV3_3 fc fc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=7.38 ps=7.38
+XV3_4 fc fc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=7.38 ps=7.38
+XV3_5 fc fc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=7.38 ps=7.38
+XV4_1 fb fc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=7.38 ps=7.38
+XV4_2 fb fc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=7.38 ps=7.38
+XV4_3 fb fc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=7.38 ps=7.38
+XV4_4 fb fc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=7.38 ps=7.38
+XV4_5 fb fc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=7.38 ps=7.38
+* five 3.2/2 units a side near 90 mV of overdrive: XV3's small vsg leaves XV2 its drain room, and XV5 is one
+* unit of the same geometry, so that it copies exactly a fifth in every corner's model bin
 XVS fc ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * start-up, about 0.1 uA, which leaves no state with the loop off
-XV5 vfd fc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XV5 vfd fc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=7.38 ps=7.38
 XFD1 vfd vfd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XFD2 vfd vfd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XFD3 vfd vfd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -247,7 +258,7 @@ XFD13 vfd vfd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.
 XFD14 vfd vfd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XFD15 vfd vfd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XFD16 vfd vfd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* a fifth of XV3 by width, about 1 uA, into sixteen units of XNF
+* one unit, a fifth of XV3, about 0.7 uA, into sixteen units of XNF
 
 * PTAT over the resistor, taken out of the I2 reference so that I2 rises with the resistor corner and
 * works against the MIM corner, which the kit ties to it
@@ -322,7 +333,13 @@ XNT2 tail vped vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1
 XNT3 tail vped vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNT4 tail vped vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNT5 tail vped vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* tail, five pedestal units for 10 nA
+* tail, five pedestal units for 10 nA, one I2 stack: no sink from vgr exceeds half of I2 outside the window
+XTW1 tail por tw vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTW2 tw ibias tw2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTW3 tw2 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* two 0.5/20 in series from ibias, about 50 nA more tail inside the power-on window, so that vgr and vg fall
+* about five times faster; 0.5 um keeps ss_cold inside the model's bins, and a larger boost made the kick and
+* the tail trade vgr back and forth
 XSA sa vd tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSB sense ref tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * regular threshold, so that the pair's common source sits low enough for vgr 110 mV below vd at ff_hot
@@ -331,11 +348,17 @@ XLB sense sa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd
 
 * start-up
 XK1 kick csa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XK2 kick ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XK2 kick ibias k2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XK4 k2 por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XK5 kick por vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XK3 vgr kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* the CSA can rest at the rail with M2 saturated and the array off; XK1 lets go of kick once csa is within a
-* threshold of vdd, and XK3 then lifts vgr until M2 pulls the input up. In operation csa sits 0.87 V or more
-* below vdd and kick at vdd.
+XKC1 vgr vgr kc vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKC2 kc por csa vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* the CSA can rest at the rail with M2 saturated and the array off; inside the power-on window XK1 lets go
+* of kick once csa is within a threshold of vdd, and XK3 then lifts vgr until M2 pulls the input up. Outside
+* the window XK4 opens the pull-down and XK5 holds kick at vdd, so no charge on the input can fire it.
+* Inside the window XKC1 and XKC2 hold vgr within an lvt Vgs of csa, so that once the CSA leaves the rail vgr
+* comes down with it rather than through the 10 nA sense tail; outside it XKC2 is off and sinks nothing.
 
 * compensation, vgr follows vd above the loop's 15 kHz
 XCC vgr vd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -346,6 +369,8 @@ XCC vgr vd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XF1 vgr vss f1 vgr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XF2 f1 vss vg vgr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * triode pair with the gates grounded, 3 MOhm a device at tt; it carries no DC current, so vg equals vgr
+XFB vgr porb vg vgr sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bypass inside the power-on window, tens of kOhm, so that vg follows vgr while the loop starts
 XCG1 vss vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCG2 vss vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCG3 vss vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -367,6 +392,8 @@ XRR vrd vss vss sky130_fd_pr__res_high_po w=0.35 l=49.5
 * vref filter, about 35 kHz
 XG1 vraw vss g1 vraw sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XG2 g1 vss vref vraw sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGB vraw porb vref vraw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* precharges the vref filter inside the power-on window
 XCR1 vss vref vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCR2 vss vref vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends

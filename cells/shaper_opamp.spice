@@ -9,13 +9,14 @@ XM1 d1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.25 nf=4 ad=6.38 as=9.57
 * matched to XM1
 XM2 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.25 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
 
-* mirror load, gm/ID 8 at 3.2 uA/um, lvt keeps o1 high at 1.62 V
-XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16
+* mirror load at 2.1 uA/um, lvt keeps o1 high at 1.62 V
+XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=33 l=0.5 nf=3 ad=6.38 as=6.38 pd=45.16 ps=45.16
 * matched to XM3
-XM4 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16
+XM4 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=33 l=0.5 nf=3 ad=6.38 as=6.38 pd=45.16 ps=45.16
 
-* second stage, 3 x XM4 at its vsg for 210 uA and 1.6 mS, p2 well above the loop crossover
-XM6 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=66 l=0.5 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32
+* second stage, 3 x XM4 at its vsg for 210 uA, p2 well above the loop crossover; its width keeps 65 mV of
+* saturation with the output at 1.3 V (1.62 V, 85 C)
+XM6 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=99 l=0.5 nf=9 ad=15.95 as=15.95 pd=112.9 ps=112.9
 * sink, 21 units for 210 uA, saturated down to 0.25 V
 XM7 out ib vss vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=21 ad=12.76 as=12.76 pd=94.38 ps=94.38
 

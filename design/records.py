@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Records of the long runs: the transfer, ENC over detector capacitance and leakage, and the 5.9 keV line width."""
+"""Records of the long runs: the transfer, ENC over detector capacitance and leakage, the 5.9 keV line width, and
+the recovery from an overload, from supply steps and ripple and from dips of the supply."""
 import argparse
 import datetime
 import os
@@ -42,6 +43,12 @@ LEAKAGES = [0.5e-9 * step for step in range(21)]
 RUN_LEAKAGES = [0.0, 1e-9, 2e-9, 5e-9, 10e-9]
 
 LINE_EV = 5900.0
+
+# recovery benches of design/records.toml
+OVERLOADS_FC = [5.0, 20.0, 50.0]
+OVERLOAD_DELAYS_US = [10, 20, 40]
+RIPPLE_HZ = [1e5, 1e6]
+DIPS_V = [1.1, 0.0]
 
 FIGURE = re.compile(r"(\w+)=(\S+)")
 
@@ -475,7 +482,152 @@ def record_line(jobs):
     write("doc/results/line_5900ev.txt", lines)
 
 
-RECORDS_BY_NAME = {"transfer": record_transfer, "enc": record_enc, "leakage": record_leakage, "line": record_line}
+def record_noise_sources(jobs):
+    folder = f"{OUT}/noise_sources"
+    models, parameters = model_runs(f"{folder}/model", CORNERS, jobs)
+    noise = simulate(CONFIG, ["noise"], CORNERS, f"{folder}/noise", jobs)
+    lines = [header("record-noise-sources", "ENC of each noise source at 0.8 pF and 1 nA"),
+             f"# model: {models.command()}, built from block runs with {EXTRACTED}",
+             f"# transistors: {noise.command()}, {EXTRACTED}",
+             "# Sources add in quadrature. The pedestal's share is the difference between the total and the",
+             "# total with the pedestal current set to zero, which takes it out of M2's shot noise and its sink.",
+             *model_lines(models, CORNERS, parameters)]
+    for corner in CORNERS:
+        outcome = noise.find("noise", corner, ileak=1e-9)
+        lines.append(outcome_line(f"noise {corner} ileak=1n (transistors)", outcome, ["enc_e", "noise_rms_mv"]))
+    names = None
+    rows = []
+    for corner in CORNERS:
+        p = parameters.get(corner)
+        if p is None:
+            lines.append(f"model {corner} (model): the model bench failed at {corner}")
+            continue
+        total, parts = model.enc(p, sources=True)
+        without = model.enc(p.replace(pedestal=0.0))
+        names = list(parts)
+        rows.append((corner, p, total, parts, without))
+    if names:
+        lines.append("model enc_e (model) by source, e- rms")
+        lines.append(f"{'source':<22}" + "".join(f"{corner:>10}" for corner, *_ in rows))
+        for name in names:
+            lines.append(f"{name:<22}" + "".join(f"{parts[name]:10.2f}" for _, _, _, parts, _ in rows))
+        lines.append(f"{'total':<22}" + "".join(f"{total:10.2f}" for _, _, total, _, _ in rows))
+        lines.append(f"{'total, no pedestal':<22}" + "".join(f"{without:10.2f}" for *_, without in rows))
+        lines.append(f"{'pedestal_na':<22}" + "".join(f"{1e9 * p.pedestal:10.3g}" for _, p, *_ in rows))
+        lines.append(f"{'leakage_na':<22}" + "".join(f"{1e9 * p.leakage:10.3g}" for _, p, *_ in rows))
+    write("doc/results/noise_sources.txt", lines)
+
+
+def recovery_lines(run, bench, points, names):
+    """One outcome line per (corner, conditions) point, and the points that printed figures."""
+    lines, measured = [], {}
+    for corner, at in points:
+        label = " ".join([bench, corner] + [f"{name}={value:g}" for name, value in at.items()])
+        outcome = run.find(bench, corner, **at)
+        lines.append(outcome_line(f"{label} (transistors, gisanode.recovery)", outcome, names))
+        if isinstance(outcome, dict):
+            measured[(corner, *at.values())] = outcome
+    return lines, measured
+
+
+def cell(outcome, name, form="{:.4g}"):
+    if outcome is None:
+        return "failed"
+    if name not in outcome:
+        return "absent"
+    return form.format(outcome[name])
+
+
+def record_overload(jobs):
+    run = simulate(RECORDS, ["overload"], CORNERS, f"{OUT}/overload", jobs,
+                   at=["qover=" + ",".join(f"{q:g}" for q in OVERLOADS_FC)])
+    delays = [f"{d}us" for d in OVERLOAD_DELAYS_US]
+    names = (["gain_before_mv_fc"] + [f"shift_{d}_mv" for d in delays] + [f"gain_{d}_mv_fc" for d in delays]
+             + ["csa_peak_mv", "csa_return_us", "clip_us", "vg_shift_mv", "por_max_v", "restart"])
+    lines = [header("record-overload", "1 fC charges 10, 20 and 40 us after a 5, 20 or 50 fC charge, 0 nA, 0.8 pF"),
+             f"# transistors: {run.command()}, {EXTRACTED}",
+             "# shift_*: the output's mean over the 1 us before the 1 fC charge, less its mean over the 1 us before",
+             "# the overload; gain_before is the 1 fC charge 10 us before the overload. csa_return is the time until",
+             "# the CSA output is back within 10 mV of its level before the overload, and clip the longest time that",
+             "# the CSA input is more than 1 mV off virtual ground, its output at its limit. restart is 1 when the",
+             "# power-on window opened (por above 0.9 V), vg moved by more than 50 mV or the CSA output did not come",
+             "# back; time at the output limit is not counted, since M2 brings the CSA back from it unaided."]
+    points = [(corner, {"qover": charge}) for corner in CORNERS for charge in OVERLOADS_FC]
+    outcome_lines, measured = recovery_lines(run, "overload", points, names)
+    lines += outcome_lines
+
+    lines.append("corner   qover_fc  " + "  ".join(f"shift_{d}_mv" for d in delays) + "  "
+                 + "  ".join(f"gain_{d}_mv_fc" for d in delays) + "  restart")
+    for corner, at in points:
+        outcome = measured.get((corner, at["qover"]))
+        shifts = "  ".join(f"{cell(outcome, f'shift_{d}_mv', '{:+.2f}'):>13}" for d in delays)
+        gains = "  ".join(f"{cell(outcome, f'gain_{d}_mv_fc', '{:.2f}'):>15}" for d in delays)
+        lines.append(f"{corner:<7}  {at['qover']:8g}  {shifts}  {gains}  {cell(outcome, 'restart', '{:.0f}'):>7}")
+    restarted = [f"{corner} qover={at['qover']:g}" for corner, at in points
+                 if measured.get((corner, at["qover"]), {}).get("restart") == 1]
+    failed = len(points) - len(measured)
+    lines.append(f"restart: {len(restarted)} of the {len(measured)} measured runs"
+                 + (f" ({', '.join(restarted)})" if restarted else "") + f"; {failed} runs failed")
+    write("doc/results/overload.txt", lines)
+
+
+def record_supply(jobs):
+    step = simulate(RECORDS, ["supply_step"], CORNERS, f"{OUT}/supply/step", jobs)
+    ripple = simulate(RECORDS, ["supply_ripple"], CORNERS, f"{OUT}/supply/ripple", jobs,
+                      at=["freq=" + ",".join(f"{f:g}" for f in RIPPLE_HZ)])
+    lines = [header("record-supply", "a 100 mV supply step in 300 ns and 10 mV of supply ripple at 100 kHz and 1 MHz, "
+                    "through the bench's 0.5 Ohm, 0 nA"),
+             f"# transistors: {step.command()}, {EXTRACTED}",
+             f"# transistors: {ripple.command()}, {EXTRACTED}",
+             "# shift_*: the output's mean over the 1 us before that time after the step, less its mean over the 1 us",
+             "# before the step; shift_peak is its largest excursion; supply_step is the step at the channel's vdd pin.",
+             "# gain_before is a 1 fC charge 10 us before the step, gain_40us one 40 us after it. Ripple amplitudes are",
+             "# fitted at the ripple frequency over the whole periods from 20 us after the sine starts; rejection_db is",
+             "# 20 log10 of the supply's amplitude at the vdd pin over the output's."]
+    step_lines, steps = recovery_lines(step, "supply_step", [(corner, {}) for corner in CORNERS],
+                                       ["supply_step_mv", "shift_peak_mv", "shift_5us_mv", "shift_30us_mv",
+                                        "gain_before_mv_fc", "gain_40us_mv_fc"])
+    points = [(corner, {"freq": frequency}) for corner in CORNERS for frequency in RIPPLE_HZ]
+    ripple_lines, ripples = recovery_lines(ripple, "supply_ripple", points, ["supply_mv", "out_mv", "rejection_db"])
+    lines += step_lines + ripple_lines
+
+    columns = [f"rejection_db_{f / 1e3:g}khz" for f in RIPPLE_HZ]
+    lines.append("corner   shift_5us_mv  shift_30us_mv  gain_40us_mv_fc  " + "  ".join(columns))
+    for corner in CORNERS:
+        outcome = steps.get((corner,))
+        rejections = [cell(ripples.get((corner, f)), "rejection_db", "{:.1f}").rjust(len(name))
+                      for f, name in zip(RIPPLE_HZ, columns)]
+        lines.append(f"{corner:<7}  {cell(outcome, 'shift_5us_mv', '{:+.2f}'):>12}  "
+                     f"{cell(outcome, 'shift_30us_mv', '{:+.2f}'):>13}  {cell(outcome, 'gain_40us_mv_fc', '{:.2f}'):>15}  "
+                     + "  ".join(rejections))
+    write("doc/results/supply.txt", lines)
+
+
+def record_brownout(jobs):
+    run = simulate(RECORDS, ["brownout"], CORNERS, f"{OUT}/brownout", jobs,
+                   at=["dip=" + ",".join(f"{v:g}" for v in DIPS_V)])
+    lines = [header("record-brownout", "the supply down to 1.1 V and to 0 V for 50 us with 2 us edges, "
+                    "the bias current held, 0 nA"),
+             f"# transistors: {run.command()}, {EXTRACTED}",
+             "# *_settle_us: from the supply's return until the signal stays within 2 mV of its mean over the 5 us",
+             "# before the dip (out, csa_out and vg); window_opened is 1 when the power-on window (por above 0.9 V)",
+             "# opened after the dip began, window_us when it closed, counted from the supply's return."]
+    points = [(corner, {"dip": level}) for corner in CORNERS for level in DIPS_V]
+    outcome_lines, measured = recovery_lines(run, "brownout", points,
+                                             ["supply_min_v", "out_settle_us", "csa_settle_us", "vg_settle_us",
+                                              "settle_us", "por_max_v", "window_opened", "window_us"])
+    lines += outcome_lines
+    lines.append("corner   dip_v  settle_us  window_opened  window_us")
+    for corner, at in points:
+        outcome = measured.get((corner, at["dip"]))
+        lines.append(f"{corner:<7}  {at['dip']:5.2f}  {cell(outcome, 'settle_us', '{:.1f}'):>9}  "
+                     f"{cell(outcome, 'window_opened', '{:.0f}'):>13}  {cell(outcome, 'window_us', '{:.1f}'):>9}")
+    write("doc/results/brownout.txt", lines)
+
+
+RECORDS_BY_NAME = {"transfer": record_transfer, "enc": record_enc, "leakage": record_leakage, "line": record_line,
+                   "noise-sources": record_noise_sources, "overload": record_overload, "supply": record_supply,
+                   "brownout": record_brownout}
 
 
 def main(argv=None):

@@ -241,8 +241,12 @@ Blocks
    * - replica_bias
      - 10 uA copies of ibias for the blocks, I2 (a PTAT part, a falling VGS/R part and a PTAT-over-resistor
        part taken out, then 2/38 stacks), the drain sense loop and its 140 mV step, the pedestal
-       reference, the start-up kick, vref and the 72 us gate filter
+       reference, the start-up aids, vref and the 72 us gate filter
      - 0.07 mA
+   * - power_on
+     - supply comparator re-armed below about 1.2 V, a 2 pF timer fed by a few nanoamperes and a Schmitt
+       trigger; its outputs por and porb mark the power-on window
+     - 6.6 uA at tt outside the window, 6.4 uA of it in the supply comparator (the cell alone, operating point)
    * - shaper_opamp
      - NMOS lvt input pair, PMOS lvt second stage, 120 fF Miller capacitor
      - 0.35 mA
@@ -279,7 +283,7 @@ capacitor from the drain to the gates makes the array act as a diode above the l
 follows the CSA output during a pulse as the diode-connected array did. The loop probe breaks it at the
 sense output, a port of replica_bias that the channel joins to vgr.
 
-I2 has three parts. A PTAT unit of ibias sets most of it. A falling VGS/R current (13% of I2 at 27 C)
+I2 has three parts. A PTAT unit of ibias sets most of it. A falling VGS/R current (12% of I2 at 27 C)
 offsets the kit's temperature terms, M2's own capacitance across Cf and the ratio of the array's current
 to M2's conductance. A PTAT current through a resistor, n UT ln 8 / R and a fifth of I2, is taken out,
 so that I2 rises with the resistor corner. The kit ties the MIM corner to the resistor corner, so this
@@ -287,9 +291,14 @@ part works against the +15.8% and -14.3% of Cf. A 2 nA PTAT pedestal flows out o
 so M2 never rests at Vds = 0, where its capacitance term is largest. doc/failures.rst gives the
 recorded attempts behind these values.
 
-The CSA has a second rest state with its output at the rail, M2 saturated and the array off. XK1 senses
-the CSA output within a threshold of vdd and XK3 then pulls vgr to vdd. The gate filter must then
-discharge through the sense stage's 10 nA tail, which makes the start-up slow (see Performance).
+The CSA has a second rest state with its output at the rail, M2 saturated and the array off. Start-up is
+therefore helped, but only inside a power-on window that power_on opens when the supply comes up or
+falls below about 1.2 V, and closes 200 to 620 us after a 10 us ramp (ff_hot to ss_cold, start-up
+bench). Inside the window XK1 senses the CSA output within a threshold of vdd and XK3 lifts vgr, a clamp
+holds vgr within an lvt Vgs of the CSA output, the gate filter and the vref filter are bypassed, and the
+sense stage's tail is raised by about 50 nA. Outside it the kick is held off, the clamp and the tail boost
+are open, and the largest sink on vgr that a drain error can draw is the sense tail, half of I2, so an
+overload cannot drag vd down through Cc and restart the channel.
 
 The operating point of the closed loops is hard for ngspice's Newton iterations at -40 C, so the decks
 fall back to 2 ms of transient from power-on and void a run in which vg and vgr differ by more than

@@ -254,3 +254,59 @@ named in the last column.
      - None needed: the gain row catches it at every corner.
      - The faults check of the sign-off run (fails = spec:gain).
 
+
+Start-up repair
+---------------
+
+The start-up repair was reviewed as a plan by one reviewer who had no part in it and read only the
+specification, the plan and the netlists of revision 28feb6b (H1 to H4; H3 and H4 belong to the row of
+channels, which is not built yet). S1 to S3 come from the project's own runs on that revision. Figures
+for the repair come from single-bench ``signoff sim`` runs with csa_amp and feedback_array extracted, or
+from ``make margins`` (schematic), as named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Start-up slewed by the sense tail: runs of 6 ms from power-on settled after 1.12, 1.68 and
+       2.16 ms at ss_cold, tt and ff_hot (10 us ramp) and 1.93 to 2.12 ms from the start of a 1 ms ramp.
+       The kick held vg at the rail and the 10 nA tail pulled it down at about 0.8 V/ms.
+     - fatal
+     - A power-on window in which the tail is raised, the gate and vref filters are bypassed and vgr is
+       clamped to the CSA output (doc/failures.rst, attempt 3): 398, 671 and 281 us at tt, ss_cold and
+       ff_hot, and 3, 336 and 137 us from the end of a 1 ms ramp.
+     - The startup row and the project's startup_slow_ramp row at every corner; ``make crossings``.
+   * - S2
+     - The pedestal's noise: the model of the sign-off run on 10506ea put ENC at 122.8 e- at tt and
+       110.4 e- with the pedestal set to zero, so the pedestal and its sink cost about 12 e-.
+     - minor
+     - None; the enc row keeps 20 e- or more of margin. The pedestal keeps M2 away from Vds = 0.
+     - ``make record-noise-sources`` (doc/results/noise_sources.txt, ENC by source at each corner).
+   * - S3
+     - tau rises with leakage above the 1 nA that the specification judges: 1.065, 1.22 and 1.26 us at
+       2, 5 and 10 nA at tt.
+     - minor
+     - None in the circuit; the datasheet states the leakage at which tau leaves 0.8 to 1.2 us.
+     - ``make record-leakage`` (doc/results/leakage_tt.txt).
+   * - H1
+     - XRV, the filter resistor of M1C's gate, kept 13 mV of overdrive at ff_hot (well at vdd), about
+       70 MOhm, so vc1 charged 6.7 pF over some 600 us and the CSA stayed at the rail.
+     - fatal
+     - XRV is an lvt pfet, 0.50 V of overdrive or more at every corner and crossing; vc1 settles 60 us
+       after the ramp. Every filter resistor keeps at least 113 mV (XRN at ss_cold).
+     - ``make margins`` (filter resistors flagged below 100 mV), vc1 and the other filtered bias nodes
+       among the startup bench's settle nodes, csa_amp's own configuration (DRC, LVS, its row).
+   * - H2
+     - A slew aid keyed on the drain error fires on signals, and a sink on vgr above I2 after 5 fC or
+       more restarts the channel; the old kick fired on about 28 fC at ss_cold.
+     - serious
+     - Every start-up aid is gated by the power-on window; outside it the kick is held off and the largest
+       error-driven sink on vgr is the sense tail, 0.49 to 0.50 of I2 (make margins).
+     - ``make record-overload`` (5, 20 and 50 fC, doc/results/overload.txt), ``make record-brownout``,
+       the replica_stability row.

@@ -209,6 +209,15 @@ other blocks schematic), tau at 0 / 1 nA.
    samples). It was not kept: the pedestal raised ENC to 133 / 126 / 138 e- at tt / ss_cold / ff_hot, and
    the halved I2 brought the array drain pole down to about 20 kHz, so the drain loop read 49 to 53
    degrees, with 1 pF or 3 pF of Cc.
+6. M2 of three units, with the array at fifty units and M3 at sixty, and I2 and the 2 nA pedestal kept
+   (single-bench decay, noise and replica_loop runs on a copy, csa_amp and feedback_array extracted): tau
+   0.945 / 1.007 us at tt, 1.059 / 1.111 us at ss_cold and 0.834 / 0.895 us at ff_hot, ENC 124.4 / 118.5 /
+   129.9 e- and replica loop margins of 65.4 degrees or more. The sigma of tau at ss_cold stayed at 4.0%
+   over the 35 and 34 of 40 samples that settled; ten of the eighty runs had not settled at the end of
+   the 2 ms fallback, and one read 0.25 us from a second operating point. It was not kept. With M2's own
+   part down to about 2.6% (an estimate from the unit's threshold spread), some 3% is left that no M2 count
+   removes; the likeliest source is XH5 of the I2 reference, a 0.5/2 lvt device with about 11 mV of
+   threshold sigma that carries a fifth of the reference.
 
 Mismatch of tau with two M2 units
 ---------------------------------
@@ -217,7 +226,8 @@ With M2 of two units the sigma of tau at ss_cold is 4.2% at 0 nA and 4.4% at 1 n
 above), against 3.66% with the diode array and the same I2 stacks. The threshold difference between M2
 and the array (3.2% alone at -40 C, feedback unit study) and the added PTAT-over-resistor and falling
 paths account for it. All 80 samples stay within 25% of 1 us, so the mismatch row is met; the sigma row
-is listed in signoff/pending, and attempt 5 shows the way (four M2 units) together with its cost.
+is listed in signoff/pending with attempts 5 and 6 (four and three M2 units) beside it; neither keeps
+every other row, and attempt 6 points at the I2 reference rather than at M2.
 
 Start-up slews on the sense tail
 --------------------------------
@@ -233,8 +243,107 @@ state with the CSA output 0.68 V above its operating point, and the faster sense
 The sign-off run on 21ed53b read 1677 us at tt, 24.9 mV still to go at ff_hot after 2 ms, and no value at
 ss_cold, whose operating point did not settle within the 2 ms fallback.
 
-Fix: not made. The start-up row is listed in signoff/pending. A kick that lifts vgr only to a threshold
-above the CSA output, rather than to vdd, would leave the filter little to discharge.
+Fix: the power-on window below. A kick that lifts vgr only to a threshold above the CSA output, rather
+than to vdd, leaves the filter little to discharge, and is part of it.
+
+Start-up judged against a ramped operating point
+------------------------------------------------
+
+The start-up bench wrote its supply and bias as pwl sources with a dc value. Newton's operating point
+took the dc values, but where Newton failed (ss_cold) the transient fallback ran the pwl waveforms, so the
+reference was itself a 2 ms start-up, and at ss_cold it ended with vg and vgr apart and no value.
+
+Fix: the sources are plain dc for the operating point, and the ramps are set on the same sources with
+``alter`` just before the transient, which runs for the ramp plus 2 ms. The settle time counts from the
+end of the ramp. Every deck now echoes vg - vgr at its operating point: in single-bench runs of the
+decay, noise, replica_loop, shaper_loop and startup benches at tt, ss_cold and ff_hot (csa_amp and
+feedback_array extracted) the runs that fell back to the transient read 13 to 40 uV against the deck's
+100 uV check.
+
+Cascode-bias filter starved at ff_hot
+-------------------------------------
+
+XRV, the 0.5/20 pfet that filters the gate of M1C, had its gate at vss and its well at vdd, 0.6 to 0.9 V
+above its source. Body effect left it 13 mV of overdrive at ff_hot and 72 mV at tt (make margins,
+schematic), so it acted as about 70 MOhm and vc1 charged its 6.7 pF over some 600 us, which held the CSA
+at the rail.
+
+Fix: XRV is an lvt pfet of the same size, with 0.50 to 0.69 V of overdrive over the corners and
+crossings. ``make margins`` now flags a filter resistor under 100 mV of overdrive; the lowest is XRN at
+113 mV (ss_cold and ss with cap low, schematic). vc1 settles 60 us after the ramp at tt, ss_cold and
+ff_hot (start-up bench, csa_amp extracted).
+
+Start-up inside a power-on window
+---------------------------------
+
+power_on opens a window from power-on, or from a dip of the supply below about 1.2 V, until a 2 pF timer
+fed by a few nanoamperes passes a Schmitt trigger. Inside it the kick may lift vgr, the gate filter and the
+vref filter are bypassed, and the sense tail is raised; outside it none of these can act. Attempts, with
+the 10 us ramp, settle time from the end of the ramp:
+
+1. Timer 0.42/8, tail raised by one 0.42/16 device (about 0.1 uA), no clamp (schematic, a copy of the
+   start-up deck): 298 us at tt, 546 us at ff_hot. The window lasted only 135 us at ff_hot, and inside it
+   the kick and the raised tail traded vgr back and forth in a relaxation oscillation at tt and ss_cold.
+2. Timer 0.42/12 and the raised tail as two 0.42/20 devices in series: the run failed at ss_cold, where the
+   kit gives that nfet geometry a negative channel-length modulation parameter (Pclm < 0).
+3. Timer 0.42/12, raised tail of two 0.5/20 in series (about 50 nA), and a clamp (XKC1, XKC2) that holds
+   vgr within an lvt Vgs of the CSA output inside the window: 398, 671 and 281 us at tt, ss_cold and
+   ff_hot, and 3, 336 and 137 us from the end of a 1 ms ramp (single-bench runs of the startup row,
+   csa_amp and feedback_array extracted). The window closes 341, 618 and 199 us after a 10 us ramp. At
+   ss_cold a small oscillation of the CSA output (0.73 to 0.88 V) remains inside the window and stops when
+   it closes; the settle time there is the window plus about 50 us.
+
+Attempt 3 is the circuit now used. Outside the window the largest error-driven sink on vgr is the sense
+tail, 0.49 to 0.50 of I2 at every corner and crossing (make margins, schematic).
+
+Power-on window held open at ss, 85 C
+-------------------------------------
+
+The first crossing runs of attempt 3 read -2.6 degrees of replica loop margin, a failed CSA loop run and
+no start-up at ss, 1.62 V, 85 C with resistors high. The supply comparator's threshold is a VGS plus the
+drop of a PTAT current across res_high_po, and with 290 kOhm it reached 1.56 V there (1.10 V at ff, -40 C),
+so at 1.62 V the timer was held at vss, the window never closed and the start-up aids stayed on. An
+operating-point sweep of power_on alone at each corner's models showed it.
+
+Fix: 218 kOhm, which puts the threshold at 0.98 to 1.32 V over the corners and crossings (1.14 V at tt),
+0.30 V or more below the lowest supply.
+
+Falling-current generator out of saturation at 1.62 V, -40 C
+------------------------------------------------------------
+
+The VGS/R generator stacks XV1's and XV2's gate drops under XV4, so at 1.62 V and -40 C XV4 was 7.5 mV into
+triode (63 mV with cap and resistor low) and XV2 kept 34 mV (make margins, schematic).
+
+Fix: XV2 is an lvt nfet, and XV3 and XV4 are five 3.2/2 units each near 90 mV of overdrive. XV2 keeps
+130 mV and XV4 200 mV at ss_cold. The first version of the fix used single 16/2 devices with XV5 at 3.2/2,
+and tau at tt and ss_cold fell by 2 and 5%. The two widths fall in different model bins, so XV5 copied
+0.30 of XV3 at ss_cold rather than a fifth; the old 4/2 and 0.8/2 pair had copied 0.21 to 0.26 over the
+corners for the same reason. With XV5 one unit of XV3's geometry it copies 0.20 to 0.21 at every corner,
+and tau read 0.960 / 1.019 us at tt, 1.091 / 1.141 us at ss_cold and 0.844 / 0.900 us at ff_hot (0 / 1 nA,
+decay bench, csa_amp and feedback_array extracted), against 0.947 / 1.001, 1.088 / 1.135 and 0.830 / 0.883
+us before. At ss_cold two of the forty mismatch samples at 1 nA then fell outside 25% (1.27 and 1.29 us),
+so the mismatch row read exactly its 0.95. The falling part's resistor was shortened from 182 to 163 um,
+a tenth more falling current, which recentres tau at 0.947 / 1.002 us at tt, 1.077 / 1.123 us at ss_cold and
+0.835 / 0.888 us at ff_hot (same benches).
+
+Op-amp second stage at 1.62 V, 85 C
+-----------------------------------
+
+At ss, 1.62 V and 85 C the op-amp output sits at 1.30 V, and XM6 kept 20 mV of saturation (make margins,
+schematic). A shorter XM6 (0.35 um) gave 65 mV but lowered its vsg below XM4's, which took XM4 to 25 mV at
+ff_hot.
+
+Fix: XM3, XM4 and XM6 are all 1.5 times wider at the same length, so the mirror and the second stage keep
+equal vsg. XM6 keeps 69 mV at ss and 85 C, and the shaper loop reads 91.4, 78.7 and 95.9 degrees at ss_cold,
+ff_hot and ss at 85 C with 1115, 1436 and 1023 MHz of op-amp GBW (shaper_loop bench, schematic op-amp).
+
+CSA bias cascodes at ss, 85 C
+-----------------------------
+
+At ss, 1.62 V and 85 C the CSA's bias cascodes XMN3 and XMN4 keep 32 and 44 mV (make margins, schematic).
+Their drains sit at vbpd, one pfet vsg of MP1 below vdd, and MP1's vsg at 85 C and ss leaves less than
+the cascode needs. Not fixed: it needs a new bias arrangement in the drawn csa_amp, and the CSA's rows
+hold at that crossing. It stays listed in signoff/pending.
 
 Leakage shot noise missing from the noise bench
 -----------------------------------------------

@@ -190,18 +190,30 @@ def polarity(device):
     return "p" if "pfet" in device.model else "n"
 
 
-def report(devices, threshold_v=0.05, triode=()):
+def report(devices, threshold_v=0.05, triode=(), filters=(), overdrive_v=0.1):
     """Rows (device, margin V, checked, flagged) and the figures.
 
     ngspice's BSIM4 reports vds, vgs and vth multiplied by the device type, so a pfet conducting from
     source to drain shows positive vds and vgs, like an nfet; vdsat is positive for both. The margin
     is therefore |vds| - vdsat for either type; a negative vds means source and drain are swapped.
     Devices matching a `triode` pattern (fnmatch on the instance path) are listed but not checked.
+    Devices matching a `filters` pattern are MOS resistors of a bias filter: they are not checked for
+    saturation, and are flagged when their overdrive vgs - vth is below overdrive_v.
     """
+    def matches(device, patterns):
+        return any(fnmatch.fnmatchcase(device.path, pattern.lower()) for pattern in patterns)
+
+    devices = list(devices)
+    for pattern in filters:
+        if not any(matches(device, [pattern]) for device in devices):
+            raise MeasureError(f"filter pattern {pattern!r} matches no device")
     rows = []
     for device in devices:
         value = margin(device)
-        checked = not any(fnmatch.fnmatchcase(device.path, pattern.lower()) for pattern in triode)
+        if matches(device, filters):
+            rows.append((device, value, False, device.vgs - device.vth < overdrive_v))
+            continue
+        checked = not matches(device, triode)
         rows.append((device, value, checked, checked and value < threshold_v))
     checked = [row for row in rows if row[2]]
     if not checked:
@@ -212,17 +224,25 @@ def report(devices, threshold_v=0.05, triode=()):
         "flagged": sum(row[3] for row in rows),
         "min_margin_mv": 1e3 * min(row[1] for row in checked),
     }
+    resistors = [row[0] for row in rows if matches(row[0], filters)]
+    if resistors:
+        figures["filters"] = len(resistors)
+        figures["min_filter_overdrive_mv"] = 1e3 * min(device.vgs - device.vth for device in resistors)
     return rows, figures
 
 
-def table(rows, threshold_v):
+def table(rows, threshold_v, filters=(), overdrive_v=0.1):
     head = f"{'device':<32} {'type':<4} {'vds':>8} {'vdsat':>8} {'margin':>8} {'vgs-vth':>8} {'id':>10}  note"
     lines = [head]
     for device, value, checked, flagged in rows:
         notes = []
+        resistor = any(fnmatch.fnmatchcase(device.path, pattern.lower()) for pattern in filters)
         if flagged:
-            notes.append(f"LOW (< {1e3 * threshold_v:g} mV)")
-        if not checked:
+            limit = f"overdrive < {1e3 * overdrive_v:g}" if resistor else f"< {1e3 * threshold_v:g}"
+            notes.append(f"LOW ({limit} mV)")
+        if resistor:
+            notes.append("filter resistor, overdrive checked")
+        elif not checked:
             notes.append("triode, not checked")
         if device.vds < 0:
             notes.append("reversed")
@@ -238,6 +258,9 @@ def parser():
     p.add_argument("--threshold-mv", type=float, default=50.0, help="flag checked devices whose margin is below this, mV (50)")
     p.add_argument("--triode", action="append", default=[], metavar="GLOB",
                    help="instance paths meant to work in triode, not checked (repeatable), e.g. 'xch.xfb.*'")
+    p.add_argument("--filter", action="append", default=[], metavar="GLOB",
+                   help="MOS resistors of a bias filter, flagged below the overdrive limit (repeatable)")
+    p.add_argument("--overdrive-mv", type=float, default=100.0, help="least vgs - vth of a filter resistor, mV (100)")
     p.add_argument("--table", action="store_true", help="print a table of every device instead of the figures")
     p.add_argument("--control", metavar="NETLIST", help="print the control lines for every MOSFET of NETLIST instead")
     p.add_argument("--to", default="margins.txt", help="file the control lines write, as ngspice sees it (margins.txt)")
@@ -258,8 +281,11 @@ def main(argv=None):
             text = handle.read()
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
-    rows, figures = report(parse_log(text, path), args.threshold_mv / 1e3, args.triode)
-    return table(rows, args.threshold_mv / 1e3) if args.table else figures
+    rows, figures = report(parse_log(text, path), args.threshold_mv / 1e3, args.triode, args.filter,
+                           args.overdrive_mv / 1e3)
+    if args.table:
+        return table(rows, args.threshold_mv / 1e3, args.filter, args.overdrive_mv / 1e3)
+    return figures
 
 
 if __name__ == "__main__":

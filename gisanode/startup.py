@@ -1,4 +1,8 @@
-"""Settling time after the supply ramp, against the same corner's operating point."""
+"""Settling time after the supply ramp, against the same corner's operating point.
+
+The time counts from the start column's value (the end of the ramp) when one is named, else from the
+start of the record; a signal settled before that start reads 0.
+"""
 import argparse
 
 import numpy as np
@@ -18,14 +22,40 @@ def settle_time(time, signal, reference, band):
     return time[np.nonzero(outside)[0][-1] + 1]
 
 
-def measure(table, pairs, band):
+def start_time(table, column):
+    """The one value of a constant column, inside the record."""
+    values = np.asarray(table[column], dtype=float)
+    if not np.all(np.isfinite(values)) or np.ptp(values) > 1e-12 * max(1.0, abs(values[0])):
+        raise MeasureError(f"start column {column} is not one finite constant")
+    start = float(values[0])
+    if not table.scale[0] <= start < table.scale[-1]:
+        raise MeasureError(f"start {start:.6g} s from {column} lies outside the record")
+    return start
+
+
+def window_close(time, signal, level):
+    """First time after which signal stays below level (the power-on window's end); fails if it never closes."""
+    high = signal > level
+    if high[-1]:
+        raise MeasureError("the power-on window is still open at the end of the record")
+    if not high.any():
+        raise MeasureError("the power-on window never opened")
+    return time[np.nonzero(high)[0][-1] + 1]
+
+
+def measure(table, pairs, band, start=None, window=None):
+    origin = table.scale[0] if start is None else start_time(table, start)
     times = []
     for signal, reference in pairs:
         try:
             times.append(settle_time(table.scale, table[signal], table[reference], band))
         except MeasureError as error:
             raise MeasureError(f"{signal}: {error}") from None
-    return {"settle_us": 1e6 * max(times)}
+    figures = {"settle_us": 1e6 * max(0.0, max(times) - origin)}
+    if window is not None:
+        column, level = window
+        figures["window_us"] = 1e6 * max(0.0, window_close(table.scale, table[column], level) - origin)
+    return figures
 
 
 def parser():
@@ -35,6 +65,9 @@ def parser():
     p.add_argument("--pair", nargs=2, action="append", required=True, metavar=("SIGNAL", "REFERENCE"),
                    help="a signal column and the column holding its operating point")
     p.add_argument("--band", type=float, default=2e-3, help="settling band, V (2e-3)")
+    p.add_argument("--start", metavar="COLUMN", help="a constant column holding the time to count from")
+    p.add_argument("--window", nargs=2, metavar=("COLUMN", "LEVEL"),
+                   help="the power-on window's signal and a level; prints window_us, when it last falls below")
     return p
 
 
@@ -43,8 +76,16 @@ def main(argv=None):
     if not args.band > 0:
         raise MeasureError(f"band {args.band} V must be positive")
     names = [name for pair in args.pair for name in pair]
+    names += [args.start] if args.start else []
+    window = None
+    if args.window:
+        try:
+            window = (args.window[0], float(args.window[1]))
+        except ValueError:
+            raise MeasureError(f"window level {args.window[1]!r} is not a number") from None
+        names.append(window[0])
     table = wrdata.read(resolve(args.file), require=names, scale="time")
-    return measure(table, args.pair, args.band)
+    return measure(table, args.pair, args.band, start=args.start, window=window)
 
 
 if __name__ == "__main__":

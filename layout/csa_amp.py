@@ -270,7 +270,7 @@ cascode_tier = Tier(pmirror_tier.next, LEFT, [
     device("p", 20, 0.75, fingers(8, "vbpc", "fold", "out"), lvt=True),
     device("p", 16, 0.75, ["p0", "vbpc", "vbpd"], lvt=True),
     device("p", 1.1, 4, ["vdd", "vbpcd", "vbpcd"], lvt=True),
-    device("p", 0.5, 20, ["vc1", "vss", "vc1d"]),
+    device("p", 0.5, 20, ["vc1", "vss", "vc1d"], lvt=True),
 ], top=["fold", "out", "p0", "vbpd", "vdd", "vbpcd", "vc1", "vc1d"], bottom=["vbpc", "vbpcd", "vss"])
 
 # vbp filter

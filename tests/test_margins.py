@@ -71,6 +71,25 @@ def test_devices_meant_for_triode_are_not_checked():
         margins.report(committed().values(), triode=["*"])
 
 
+@pytest.mark.parametrize("order", [(0.25, 0.04), (0.04, 0.25)])
+def test_filter_resistor_overdrive_in_either_order(order):
+    text = (entry("xsat", NFET, 0.5, 0.1) + entry("xr1", NFET, 0.0, 0.3, vgs=0.5 + order[0], vth=0.5)
+            + entry("xr2", PFET, 0.0, 0.3, vgs=0.45 + order[1], vth=0.45))
+    rows, figures = margins.report(margins.parse_log(text), filters=["xr*"])
+    assert figures["filters"] == 2 and figures["checked"] == 1
+    assert figures["min_filter_overdrive_mv"] == pytest.approx(40.0)
+    assert [row[0].path for row in rows if row[3]] == ["xr1" if order[0] < order[1] else "xr2"]
+    # a resistor on a negative overdrive, as a swapped gate would give, is flagged too
+    text = entry("xsat", NFET, 0.5, 0.1) + entry("xr1", NFET, 0.0, 0.3, vgs=0.3, vth=0.5)
+    rows, figures = margins.report(margins.parse_log(text), filters=["xr1"])
+    assert figures["min_filter_overdrive_mv"] == pytest.approx(-200.0) and figures["flagged"] == 1
+
+
+def test_a_filter_pattern_that_matches_nothing_fails():
+    with pytest.raises(MeasureError, match="matches no device"):
+        margins.report(committed().values(), filters=["xch.xcsa.xr*"])
+
+
 @pytest.mark.parametrize("order", [(0.12, 0.03), (0.03, 0.12)])
 def test_smallest_margin_in_either_order(order):
     text = entry("xa", NFET, 0.2, 0.2 - order[0]) + entry("xb", PFET, 0.3, 0.3 - order[1])

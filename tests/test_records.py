@@ -174,3 +174,57 @@ def test_shaper_scale_for_a_peaking_time():
 def test_peaking_time_in_seconds_fails():
     with pytest.raises(MeasureError):
         records.factor_for_peaking(base_parameters(), 50e-9)
+
+
+# recovery
+
+RECOVERY = """\
+overload tt qover=5.0: shift_10us_mv=0.4, gain_10us_mv_fc=95.1, restart=0
+overload tt qover=50.0: ngspice: Error: vg and vgr differ by more than 0.1 mV at the operating point; see x/run.log
+overload ss_cold qover=50.0: shift_10us_mv=4.6, gain_10us_mv_fc=79.8, restart=1
+"""
+
+
+def test_recovery_lines_record_a_failed_run_as_failed():
+    run = run_of(RECOVERY, ["overload"])
+    points = [(corner, {"qover": q}) for corner in ("tt", "ss_cold") for q in (5.0, 50.0)]
+    lines, measured = records.recovery_lines(run, "overload", points, ["shift_10us_mv", "restart"])
+    assert lines[0] == "overload tt qover=5 (transistors, gisanode.recovery): shift_10us_mv=0.4, restart=0"
+    assert "the run failed" in lines[1] and "vg and vgr differ" in lines[1]
+    assert "the run failed" in lines[2] and "no result" in lines[2]
+    assert lines[3].endswith("shift_10us_mv=4.6, restart=1")
+    assert sorted(measured) == [("ss_cold", 50.0), ("tt", 5.0)]
+    assert records.cell(measured.get(("tt", 50.0)), "restart") == "failed"
+    assert records.cell(measured[("tt", 5.0)], "clip_us") == "absent"
+
+
+def bench(name):
+    with open(os.path.join(ROOT, "design", "records.toml"), "rb") as handle:
+        return next(entry for entry in tomllib.load(handle)["bench"] if entry["name"] == name)
+
+
+def test_overload_deck_and_post_use_the_same_charges():
+    with open(os.path.join(ROOT, "design", "overload.sp")) as handle:
+        deck = handle.read()
+    pulses = re.findall(r"^\+ (\S+)u 0 \S+ \{(\S+)\}", deck, re.MULTILINE)
+    assert [q for _, q in pulses] == ["qscale", "qover*qscale", "qscale", "qscale", "qscale"]
+    starts = [1e-6 * float(start) for start, _ in pulses]
+    post = bench("overload")["post"]
+    reference = float(re.search(r"--reference (\S+)", post).group(1))
+    start = float(re.search(r"--start (\S+)", post).group(1))
+    delays = [float(d) for d in re.search(r"--delays (\S+)", post).group(1).split(",")]
+    assert starts == pytest.approx([reference, start] + [start + d for d in delays])
+    assert [1e6 * d for d in delays] == pytest.approx(records.OVERLOAD_DELAYS_US)
+
+
+def test_supply_step_deck_and_post_use_the_same_times():
+    with open(os.path.join(ROOT, "design", "supply_step.sp")) as handle:
+        deck = handle.read()
+    starts = [1e-6 * float(start) for start in re.findall(r"^\+ (\S+)u 0 \S+ \{qscale\}", deck, re.MULTILINE)]
+    step = 1e-6 * float(re.search(r"let supply_step\[2\] = (\S+)u", deck).group(1))
+    post = bench("supply_step")["post"]
+    reference = float(re.search(r"--reference (\S+)", post).group(1))
+    start = float(re.search(r"--start (\S+)", post).group(1))
+    delay = float(re.search(r"--delay (\S+)", post).group(1))
+    assert step == pytest.approx(start)
+    assert starts == pytest.approx([reference, start + delay])

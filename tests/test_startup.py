@@ -42,3 +42,57 @@ def test_missing_column_fails():
     t, y, ref = settling(60e-6, 0.5)
     with pytest.raises(MeasureError):
         startup.measure(table(t, y=y), [("y", "y_ref")], 2e-3)
+
+
+def delayed(tau, step, start, reference=0.45, end=2.5e-3, dt=0.5e-6):
+    """Held at reference + step until start, then an exponential approach."""
+    t = np.arange(0.0, end + dt / 2, dt)
+    y = reference + step * np.exp(-np.clip(t - start, 0, None) / tau)
+    return t, y, np.full_like(t, reference)
+
+
+def test_time_counts_from_the_start_column():
+    t, y, ref = delayed(60e-6, 0.5, 1e-3)
+    figures = startup.measure(table(t, y=y, y_ref=ref, t0=np.full_like(t, 1e-3)), [("y", "y_ref")], 2e-3, start="t0")
+    assert figures["settle_us"] == pytest.approx(60 * np.log(0.5 / 2e-3), abs=1.0)
+
+
+def test_settled_before_the_start_reads_zero():
+    t, y, ref = settling(20e-6, 0.5)
+    figures = startup.measure(table(t, y=y, y_ref=ref, t0=np.full_like(t, 1e-3)), [("y", "y_ref")], 2e-3, start="t0")
+    assert figures["settle_us"] == 0.0
+
+
+@pytest.mark.parametrize("bad", [np.nan, 5.0])
+def test_a_start_outside_the_record_or_not_a_number_fails(bad):
+    t, y, ref = settling(60e-6, 0.5)
+    with pytest.raises(MeasureError):
+        startup.measure(table(t, y=y, y_ref=ref, t0=np.full_like(t, bad)), [("y", "y_ref")], 2e-3, start="t0")
+
+
+def test_a_start_column_that_varies_fails():
+    t, y, ref = settling(60e-6, 0.5)
+    with pytest.raises(MeasureError):
+        startup.measure(table(t, y=y, y_ref=ref, t0=t), [("y", "y_ref")], 2e-3, start="t0")
+
+
+def test_window_close_time():
+    t, y, ref = settling(20e-6, 0.5)
+    por = np.where((t > 50e-6) & (t < 350e-6), 1.8, 0.0)
+    figures = startup.measure(table(t, y=y, y_ref=ref, por=por), [("y", "y_ref")], 2e-3, window=("por", 0.9))
+    assert figures["window_us"] == pytest.approx(350, abs=1)
+
+
+@pytest.mark.parametrize("por_level", [0.0, 1.8])
+def test_a_window_never_opened_or_still_open_fails(por_level):
+    t, y, ref = settling(20e-6, 0.5)
+    with pytest.raises(MeasureError):
+        startup.measure(table(t, y=y, y_ref=ref, por=np.full_like(t, por_level)), [("y", "y_ref")], 2e-3,
+                        window=("por", 0.9))
+
+
+def test_garbled_window_level_fails(tmp_path):
+    path = tmp_path / "startup.txt"
+    path.write_text("time y y_ref por\n0 0.5 0.45 0\n1e-3 0.45 0.45 0\n")
+    with pytest.raises(MeasureError):
+        startup.main([str(path), "--pair", "y", "y_ref", "--window", "por", "high"])

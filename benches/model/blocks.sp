@@ -34,6 +34,7 @@ ishp 0 sum dc 0 ac 1 pwl(0 0 2u 0 2.0005u {20*qscale} 2.005u {20*qscale} 2.0055u
 optran 0 1 1 1u 2m 0
 op
 let vg_error = abs(v(vg) - v(vgr))
+echo "op: vg and vgr differ by $&vg_error V"
 if vg_error > 1e-4
   echo "Error: vg and vgr differ by more than 0.1 mV at the operating point"
 end

@@ -13,6 +13,7 @@ input. Every block is a hand-written SPICE subcircuit on the kit's devices.
       ├── M2 (2 units) ────────┤
       └── pedestal 2 nA        └── M2' array (32 units), drains 140 mV above csa_out ── vgr ── 72 us low-pass ── vg
  ibias (PTAT) ── replica_bias ── block bias currents, I2 into the array drain, drain sense loop, vref
+ vdd ── power_on ── por, porb: the power-on window that gates the start-up aids
 ```
 
 ## Results
@@ -69,8 +70,11 @@ process and temperature), `make crossings` (each block's short benches at the cr
 whole sign-off run), `make plots` and `make spec-table` (the datasheet's curves and table from the last
 sign-off run's folders), and the records that use the model beside transistor runs: `make record-transfer`
 (0 to 2 fC in 0.1 fC steps), `make record-enc` (ENC against detector capacitance and peaking time),
-`make record-leakage` (tau and ENC from 0 to 10 nA) and `make record-line` (the 5.9 keV line width). The
-results of these targets are kept in doc/results.
+`make record-leakage` (tau and ENC from 0 to 10 nA), `make record-line` (the 5.9 keV line width),
+`make record-noise-sources` (ENC by noise source at each corner), `make record-overload` (1 fC charges
+after 5, 20 and 50 fC), `make record-supply` (a 100 mV supply step and supply ripple at 100 kHz and 1 MHz)
+and `make record-brownout` (the supply down to 1.1 V and to 0 V for 50 us). The results of these targets
+are kept in doc/results.
 
 ## Sign-off
 
@@ -85,7 +89,7 @@ it needs, runs the tests and then `signoff run` on each configuration in signoff
 
 | Folder | Contents |
 |---|---|
-| cells | one subcircuit a file: csa_amp, feedback_array, feedback_caps, replica_bias, shaper_opamp, shaper_network, output_buffer, and the parent channel |
+| cells | one subcircuit a file: csa_amp, feedback_array, feedback_caps, replica_bias, power_on, shaper_opamp, shaper_network, output_buffer, and the parent channel |
 | benches | ngspice decks for the sign-off benches and their fixtures; benches/model holds the model bench's split channel |
 | gisanode | measurement code that turns the decks' waveforms into figures, and the pulse and noise model with its extraction code and bench |
 | tests | tests of the measurement code; tests/cases holds inputs written by the project, tests/faults the planted faults |

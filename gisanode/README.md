@@ -63,14 +63,29 @@ Prints `enc_e`, `noise_rms_mv` (the spectrum integrated as power-law segments) a
 ## margins
 
     python -m gisanode.margins --control path/to/deck.sp --to margins.txt   # prints control lines
-    python -m gisanode.margins margins.txt [--threshold-mv 50] [--triode 'xch.xfb.*' ...] [--table]
+    python -m gisanode.margins margins.txt [--threshold-mv 50] [--triode 'xch.xfb.*' ...] \
+        [--filter 'xch.xcsa.xr[npcv]' ... --overdrive-mv 100] [--table]
 
 The control lines follow `op` in the deck; for each MOSFET they write a marker and
 `print @m.<path>.m<model>[vds] [vgs] [vdsat] [vth] [id]` to the file. A device that ngspice does not find
 leaves a marker without values, and the parse fails. ngspice's BSIM4 reports a pfet's vds, vgs and vth
 with the sign of an nfet's, so the margin is |vds| - vdsat for both types; a negative vds means source and
 drain are swapped. Figures: `devices`, `checked` (not matched by `--triode`), `flagged` (checked and below the
-threshold) and `min_margin_mv` over the checked devices; `--table` prints every device instead.
+threshold) and `min_margin_mv` over the checked devices; `--table` prints every device instead. Devices
+matched by `--filter` are the MOS resistors of bias filters: they are not checked for saturation but flagged
+when vgs - vth is below `--overdrive-mv`, and add `filters` and `min_filter_overdrive_mv`. A filter pattern
+that matches no device fails.
+
+## startup
+
+    python -m gisanode.startup startup.txt --pair 'v(xch.csa_out)' csa_ref [--pair ...] [--band 2e-3] \
+        [--start ramp_end] [--window 'v(xch.por)' 0.9]
+
+Each pair is a signal and the column of its operating-point value. `settle_us` is the latest time after
+which every signal stays within the band of its reference, counted from the value of the constant
+`--start` column (0 for a signal settled before it); a signal still outside the band at the end fails.
+`--window` adds `window_us`, when the signal last falls below the level, and fails if it never rose above
+it or is still above it at the end.
 
 ## model
 
@@ -101,3 +116,26 @@ The capacitance on the shaper's summing node is taken as C1 = (C1/Cf) Cf; the op
 are left out. `model.json` in the run folder holds the parameters. Figures: `peak_error_pct` (the model's
 1 fC peak against the channel's), `model_peak_mv`, `channel_peak_mv`, `model_peaking_ns`,
 `channel_peaking_ns`, `model_enc_e`, `channel_enc_e`, and the parameters.
+
+## recovery
+
+    python -m gisanode.recovery overload overload.txt --output 'v(out)' --input 'v(in)' --csa 'v(xch.csa_out)' \
+        --gate 'v(xch.vg)' --window 'v(xch.por)' 0.9 --reference 5e-6 --start 15e-6 --delays 10e-6,20e-6,40e-6
+    python -m gisanode.recovery step supply_step.txt --output 'v(out)' --supply 'v(vdd)' --reference 5e-6 \
+        --start 15e-6 --times 5e-6,30e-6 --delay 40e-6
+    python -m gisanode.recovery ripple supply_ripple.txt --output 'v(out)' --supply 'v(vdd)' --frequency ripple_hz \
+        --start 25e-6
+    python -m gisanode.recovery brownout brownout.txt --signal out 'v(out)' --signal csa 'v(xch.csa_out)' \
+        --signal vg 'v(xch.vg)' --supply 'v(vdd)' --window 'v(xch.por)' 0.9 --dip dip_from dip_to [--band 2e-3]
+
+Decks: design/overload.sp, supply_step.sp, supply_ripple.sp and brownout.sp. Small charges (`--charge`,
+1 fC) come at `--reference`, before the disturbance at `--start`, and at each delay after it; a baseline is
+the time-weighted mean over the 1 us before a charge or a time, and a gain is a peak as in gisanode.pulse
+over the charge. Every small charge must have the sign of the one at `--reference`.
+
+| kind | figures |
+| --- | --- |
+| overload | `gain_before_mv_fc`; `shift_<delay>us_mv` (baseline before the charge less the one before the overload) and `gain_<delay>us_mv_fc` for each delay; `csa_peak_mv`, `csa_return_us` (back within 10 mV, absent when it never is), `clip_us` (longest time that the input is more than 1 mV off its level), `vg_shift_mv` (largest, signed), `por_max_v`, `restart` (1 when por passed the level, vg moved by more than 50 mV or the CSA output did not come back) |
+| step | `gain_before_mv_fc`, `supply_step_mv` (at the supply column), `shift_peak_mv` (largest, signed, before the last charge), `shift_<time>us_mv` for each of `--times`, `gain_<delay>us_mv_fc` |
+| ripple | `supply_mv`, `out_mv` (amplitudes at the frequency of the constant column, fitted beside an offset and a slope over the whole periods from `--start`), `rejection_db` = 20 log10(supply_mv / out_mv); the two halves of the periods must agree within 10% |
+| brownout | `supply_min_v`, `<name>_settle_us` for each `--signal` and `settle_us`, the largest (from the supply's return until the signal stays within `--band` of its mean over the 5 us before the dip; fails when one has not settled at the end), `por_max_v`, `window_opened` and `window_us` (when the window last closed) |
