@@ -16,7 +16,7 @@ so no logic bench, digital flow or logic fault applies to it.
 
 csa_amp and feedback_array are simulated from their capacitance extraction (Magic) and the other blocks
 from the schematic with junction areas and estimated wire loads. Each figure names the run that made it.
-"Sign-off run" is one whole ``signoff run signoff/gisanode.toml`` on revision 10506ea (2026-12-23), run by
+"Sign-off run" is one whole ``signoff run signoff/gisanode.toml`` on revision b64fd99 (2026-12-24), run by
 ``.ci/run`` on a clean clone with an empty home folder. "Margins run" is ``make margins`` (schematic of
 every block), and the records in doc/results name their own runs.
 
@@ -54,7 +54,7 @@ Operating conditions
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot
 (ff, 1.98 V, 85 C, resistors and capacitors low). The detector is 0.8 pF with 0 or 1 nA of leakage, and
-the output drives 2 pF. The channel takes 3.10 mW at tt, 1.72 mA from 1.8 V (sign-off run).
+the output drives 2 pF. The channel takes 3.11 mW at tt, 1.73 mA from 1.8 V (sign-off run).
 
 Performance
 -----------
@@ -65,18 +65,21 @@ project's own row beside the mismatch row.
 
 .. include:: spec_table.rst
 
-The start-up row has no entry in values.csv because two of its three runs give no value. Its runs read
-1677 us at tt, 24.9 mV still to settle at the end of the 2 ms record at ff_hot, and at ss_cold the bench's
-own operating point does not settle within the 2 ms fallback, so the run is void. After the start-up kick
-the gate filter is pulled down only by the sense stage's 10 nA tail. The sigma of tau reads 4.3 and 4.5%
-at ss_cold against 3.5%, while every mismatch sample stays within 25% of 1 us. The 100 e- stretch row is
-missed. All three are listed in signoff/pending, as is the planted fault pole_zero_short, which the
-undershoot row does not catch (0.58 to 1.49% with the fault, against the 2% limit).
+Start-up is judged from the end of a 10 us ramp of supply and bias together, and by the project's own
+row from the end of a 1 ms ramp, until the CSA output, vg, vgr, vc1, the CSA's other bias lines, vref,
+the pedestal line and the output stay within 2 mV of the corner's operating point. It takes 414, 724 and
+304 us at tt, ss_cold and ff_hot after the 10 us ramp and 4, 373 and 132 us after the 1 ms ramp. The
+power-on window closes 341, 617 and 200 us after the 10 us ramp, and the channel settles some 50 to 110 us
+after it. At the crossings the longest start-up is 492 us (``make crossings``).
 
-The shaper op-amp's GBW is 1262 MHz at tt, 1079 MHz at ss_cold and 1374 MHz at ff_hot (model bench,
+The sigma of tau reads 4.3 and 4.5% at ss_cold against the project's 3.5%, while 40 and 39 of the 40
+mismatch samples stay within 25% of 1 us (one reads 1.27 us at 1 nA). The 100 e- stretch row is missed.
+Both are listed in signoff/pending, as is the planted fault pole_zero_short, which the undershoot row does
+not catch.
+
+The shaper op-amp's GBW is 1246 MHz at tt, 1074 MHz at ss_cold and 1344 MHz at ff_hot (model bench,
 10 times the frequency where its open-loop gain in the channel falls through 10). The replica loop is
-broken at the sense output; broken at vg it reads 107 to 138 degrees (sign-off run of revision 21ed53b,
-the same circuit).
+broken at the sense output; broken at vg it reads 107 to 138 degrees (sign-off run).
 
 .. image:: img/pulse_corners.png
 
@@ -90,9 +93,55 @@ Noise
 The black curve is the whole channel's output noise at tt and 1 nA (the model bench's channel run). The
 coloured curves are the model's sources, each referred to the output through the model's transfer. The
 flicker noise of the input device dominates near the shaper's band, followed by the channel noise of the
-input device and the parallel noise of M2 and the pedestal sink. ENC by source at tt, from the model:
-86 e- series flicker, 52 e- series white, 52 e- M2, 38 e- pedestal sink, 20 e- shaper and follower,
-19 e- leakage and 5 e- M3, 123 e- in all.
+input device and the parallel noise of M2 and the pedestal sink. ENC by source at 1 nA, from the model
+(``make record-noise-sources``, doc/results/noise_sources.txt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source (e- rms)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - series flicker
+     - 86.2
+     - 83.1
+     - 88.2
+   * - series white
+     - 52.3
+     - 44.9
+     - 63.5
+   * - M2
+     - 51.7
+     - 51.4
+     - 49.2
+   * - pedestal sink
+     - 37.9
+     - 36.9
+     - 36.2
+   * - shaper and follower
+     - 20.4
+     - 18.9
+     - 21.7
+   * - leakage
+     - 19.4
+     - 21.4
+     - 17.4
+   * - M3
+     - 4.7
+     - 4.6
+     - 4.6
+   * - total
+     - 122.9
+     - 117.3
+     - 127.8
+   * - total with the pedestal at zero
+     - 110.6
+     - 105.1
+     - 117.1
+
+The pedestal, with the share of M2's shot noise that it carries, costs 11 to 12 e- in quadrature. It is
+kept because it holds M2 away from Vds = 0, where M2's capacitance across Cf is largest.
 
 .. image:: img/enc_capacitance.png
 
@@ -131,6 +180,48 @@ Transfer
 Over 0.1 to 2 fC in 0.1 fC steps at tt and 0 nA the transistors give 95.35 mV/fC with an INL of 0.17% of
 full scale; the model's straight line is 95.00 mV/fC, 0.37% lower (``make record-transfer``,
 doc/results/transfer_tt.txt).
+
+Recovery
+--------
+
+The channel recovers from overloads, supply steps and dips without help from the start-up aids. Figures
+are from ``make record-overload``, ``make record-supply`` and ``make record-brownout`` (doc/results,
+csa_amp and feedback_array extracted, 0 nA). A charge of 5, 20 or 50 fC is followed by 1 fC charges 10,
+20 and 40 us later. The shift is the output baseline before each 1 fC charge against its level before
+the overload.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Overload
+     - Shift at 10 / 20 / 40 us (mV)
+     - 1 fC gain at 10 / 20 / 40 us (mV/fC)
+   * - tt
+     - 5 / 20 / 50 fC
+     - +1.5 / +1.4 / +0.8; +3.8 / +7.6 / +5.3; +4.6 / +12.5 / +12.5
+     - 96.0 / 96.0 / 96.0; 96.1 / 96.6 / 96.4; 79.9 / 95.7 / 97.1
+   * - ss_cold
+     - 5 / 20 / 50 fC
+     - +1.9 / +1.8 / +0.9; +4.2 / +8.8 / +5.9; +4.2 / +12.5 / +13.2
+     - 86.5 / 86.5 / 86.4; 86.9 / 86.7 / 86.7; 64.5 / 87.0 / 87.0
+   * - ff_hot
+     - 5 / 20 / 50 fC
+     - +1.3 / +1.2 / +0.7; +3.5 / +6.3 / +4.4; +4.4 / +13.2 / +10.7
+     - 102.7 / 102.7 / 102.6; 101.4 / 103.7 / 103.4; 88.6 / 100.4 / 104.7
+
+No run restarts the channel: the power-on window stays closed and vg moves by at most 18 mV. After 50 fC
+the CSA output sits at its upper limit for about 6 us and returns within 10 mV of its rest after about
+20 us, and a 1 fC charge 10 us after it reads 13 to 25% low. The baseline shift after 20 and 50 fC comes
+from the gate filter, which integrates the CSA's excursion through the drain loop and moves vg and M3's
+standing current; it decays with the filter's 72 us.
+
+A 100 mV step on the supply (300 ns, through the bench's 0.5 Ohm) moves the output baseline by 4.7 to
+10.2 mV after 5 us and 8.6 to 11.4 mV after 30 us, and the 1 fC gain 40 us after it is within 0.5% of the
+gain before. A 10 mV sine on the supply is rejected by 19.7 to 35.3 dB at 100 kHz and 13.6 to 17.9 dB at
+1 MHz. A dip of the supply to 1.1 V or to 0 V for 50 us opens the power-on window again at tt, ss_cold and
+ff_hot, and the channel settles within 2 mV 256 to 691 us after the supply returns (the bias current held
+on; the detector's threshold is 0.98 to 1.32 V over the corners and crossings).
 
 Model
 -----
@@ -321,18 +412,17 @@ Saturation margins
 
 ``make margins`` lists Vds minus Vdsat of every transistor at each corner and crossing in doc/results,
 on the schematic. Weak-inversion feedback units, triode filter strings, the upper units of the I2 stacks,
-the start-up switches and MOS capacitors are listed but not checked. Every checked device keeps at least
-126 mV at tt and 144 mV at ff_hot. At ss_cold the pfet mirror of the falling-current generator (XV4) is
-7.5 mV into triode and XV2 keeps 34 mV; at ss with cap low they are 63 and 19 mV into triode, at ss and
-85 C the op-amp's XM6 keeps 20 mV and the CSA's XMN3 32 mV. These misses are listed in signoff/pending.
+the start-up switches, the power-on logic and MOS capacitors are listed but not checked for saturation. The
+MOS resistors of the bias filters (XRN, XRP, XRC and XRV in csa_amp, the gate and vref filters) are held to
+100 mV of overdrive instead; the lowest is XRN with 113 mV at ss_cold. Every checked device keeps at least
+75 mV at ss_cold, 126 mV at tt and 143 mV at ff_hot, and 57 mV or more at every crossing except one: at ss,
+1.62 V and 85 C the CSA's bias cascodes XMN3 and XMN4 keep 32 and 44 mV, which signoff/pending lists.
 
 Not met and not built
 ---------------------
 
-Every row and block of the specification is built. These are not met, each listed in signoff/pending
-with its figure and reason: the start-up row (1677 us at tt, unsettled at ff_hot after 2 ms, void at
-ss_cold; three attempts in doc/failures.rst), the project's sigma-of-tau row (4.3 and 4.5% at ss_cold
-against 3.5%), the 100 e- stretch row (117.5 to 129.5 e-, which gates nothing), the planted fault
-pole_zero_short, which no row catches, the start-up and op-amp GBW at the crossing corners (``make
-crossings``), and saturation margins under 50 mV in five devices at ss_cold and the crossings (``make
-margins``).
+Every row and block of the specification is built and met at every corner. These are not met, each
+listed in signoff/pending with its figure and reason: the project's sigma-of-tau row (4.3 and 4.5% at
+ss_cold against 3.5%, three attempts in doc/failures.rst), the 100 e- stretch row (117.7 to 129.5 e-,
+which gates nothing), the planted fault pole_zero_short, which no row catches, and the saturation margin
+of the CSA's bias cascodes XMN3 and XMN4 at ss, 1.62 V and 85 C (32 and 44 mV, ``make margins``).

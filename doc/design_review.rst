@@ -261,8 +261,8 @@ Start-up repair
 The start-up repair was reviewed as a plan by one reviewer who had no part in it and read only the
 specification, the plan and the netlists of revision 28feb6b (H1 to H4; H3 and H4 belong to the row of
 channels, which is not built yet). S1 to S3 come from the project's own runs on that revision. Figures
-for the repair come from single-bench ``signoff sim`` runs with csa_amp and feedback_array extracted, or
-from ``make margins`` (schematic), as named.
+for the repair come from the sign-off run on b64fd99 (csa_amp and feedback_array extracted), from the
+records named, or from ``make margins`` (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -279,8 +279,9 @@ from ``make margins`` (schematic), as named.
        The kick held vg at the rail and the 10 nA tail pulled it down at about 0.8 V/ms.
      - fatal
      - A power-on window in which the tail is raised, the gate and vref filters are bypassed and vgr is
-       clamped to the CSA output (doc/failures.rst, attempt 3): 398, 671 and 281 us at tt, ss_cold and
-       ff_hot, and 3, 336 and 137 us from the end of a 1 ms ramp.
+       clamped to the CSA output (doc/failures.rst, attempt 3): 414, 724 and 304 us at tt, ss_cold and
+       ff_hot, and 4, 373 and 132 us from the end of a 1 ms ramp (sign-off run on b64fd99); 492 us at
+       most at the crossings.
      - The startup row and the project's startup_slow_ramp row at every corner; ``make crossings``.
    * - S2
      - The pedestal's noise: the model of the sign-off run on 10506ea put ENC at 122.8 e- at tt and

@@ -287,9 +287,9 @@ the 10 us ramp, settle time from the end of the ramp:
 2. Timer 0.42/12 and the raised tail as two 0.42/20 devices in series: the run failed at ss_cold, where the
    kit gives that nfet geometry a negative channel-length modulation parameter (Pclm < 0).
 3. Timer 0.42/12, raised tail of two 0.5/20 in series (about 50 nA), and a clamp (XKC1, XKC2) that holds
-   vgr within an lvt Vgs of the CSA output inside the window: 398, 671 and 281 us at tt, ss_cold and
-   ff_hot, and 3, 336 and 137 us from the end of a 1 ms ramp (single-bench runs of the startup row,
-   csa_amp and feedback_array extracted). The window closes 341, 618 and 199 us after a 10 us ramp. At
+   vgr within an lvt Vgs of the CSA output inside the window: 414, 724 and 304 us at tt, ss_cold and
+   ff_hot, and 4, 373 and 132 us from the end of a 1 ms ramp (sign-off run on b64fd99, csa_amp and
+   feedback_array extracted). The window closes 341, 617 and 200 us after a 10 us ramp. At
    ss_cold a small oscillation of the CSA output (0.73 to 0.88 V) remains inside the window and stops when
    it closes; the settle time there is the window plus about 50 us.
 
@@ -358,3 +358,29 @@ Fix: the resistor is 2kT/(q ileak) at 300.15 K with tc1 = 1/300.15, so that it s
 plain resistor. The same deck gives exactly 2 q ileak at -40, 27 and 85 C. With the term, the model bench's
 channel run reads 123.7 e- at tt, 117.6 e- at ss_cold and 129.5 e- at ff_hot against 122, 116 and 128 e- in
 the sign-off run on 21ed53b.
+
+Baseline and gain after an overload
+-----------------------------------
+
+After 20 and 50 fC the output baseline is still 4.4 to 5.9 mV and 10.7 to 13.2 mV high 40 us later, where
+5 fC leaves under 1 mV (``make record-overload``, csa_amp and feedback_array extracted). While the CSA
+output is up, for 12 to 20 us, the drain loop's reference follows it and moves vgr, and the 72 us gate
+filter integrates this: vg rises by 10 to 18 mV, peaks 20 to 25 us after the charge and relaxes slowly,
+and M3's standing current follows vg into the shaper. A 1 fC charge 10 us after 50 fC reads 13 to 25% low,
+because the CSA output is still 0.15 to 0.33 V below its upper limit, where the output cascode leaves
+saturation; 20 us after it the gain is back within 1%.
+
+Fix: none made. No row judges it, and a faster gate filter would let the signal move vg.
+
+Supply rejection
+----------------
+
+A 10 mV supply sine reaches the output attenuated by only 13.6 to 35.3 dB (``make record-supply``). An AC
+run at tt on a copy of the channel deck showed most of it at 100 kHz on the output follower, whose drain is
+on vdd (v(out)/vdd of 0.069 against 0.016 on the shaper output). At 1 MHz the CSA output carries 0.063 of
+the supply and the shaper output 0.17; the cascode gate filter of MP2 holds the folding node to vss, so the
+ripple lands across MP1, whose drain conductance feeds the fold. That path is inferred from the AC figures
+and was not checked with a repair.
+
+Fix: none made. The specification sets no supply rejection; the figures stand in the datasheet.
+

@@ -19,37 +19,42 @@ input. Every block is a hand-written SPICE subcircuit on the kit's devices.
 ## Results
 
 The figures come from one whole run of `signoff run signoff/gisanode.toml` in `.ci/run` on a clean clone
-of revision 10506ea (2026-12-23). csa_amp and feedback_array are simulated from their extracted layout
+of revision b64fd99 (2026-12-24). csa_amp and feedback_array are simulated from their extracted layout
 (capacitance only), the other blocks from the schematic with junction areas and estimated wire loads.
 Where two values are given they are at 0 and 1 nA of leakage.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ENC, 1 nA (e- rms) | at most 150 (stretch 100) | 123.7 | 117.5 | 129.5 |
-| decay constant (us) | 0.8 to 1.2 | 0.95 / 1.00 | 1.09 / 1.13 | 0.83 / 0.88 |
-| mismatch yield of tau at ss_cold | at least 0.95 | | 1.0 / 1.0 | |
+| ENC, 1 nA (e- rms) | at most 150 (stretch 100) | 123.8 | 117.7 | 129.5 |
+| decay constant (us) | 0.8 to 1.2 | 0.95 / 1.00 | 1.08 / 1.12 | 0.83 / 0.89 |
+| mismatch yield of tau at ss_cold | at least 0.95 | | 1.0 / 0.975 | |
 | sigma of tau at ss_cold (%) | at most 3.5 (project row) | | 4.3 / 4.5 | |
-| gain (mV/fC) | 80 to 120 | 95.3 / 94.9 | 86.0 / 85.8 | 101.5 / 100.9 |
-| INL (% of full scale) | at most 1 | 0.13 / 0.07 | 0.08 / 0.07 | 0.22 / 0.11 |
-| undershoot (% of peak) | at most 2 | 0.27 / 0.28 | 0.38 / 0.40 | 0.22 / 0.21 |
-| power (mW) | at most 4 at tt | 3.10 | | |
-| peaking time (ns) | 45 to 55 at tt, 30 to 80 | 51.4 / 51.4 | 61.2 / 61.3 | 43.0 / 43.1 |
-| CSA open-loop gain (dB) | at least 70 | 79.0 | 78.9 | 76.7 |
-| CSA loop phase margin (deg) | at least 60 | 95.1 | 99.0 | 92.5 |
-| shaper loop phase margin (deg) | at least 60 | 84.0 | 92.0 | 79.8 |
-| replica loop phase margin (deg) | at least 60 | 70.8 / 69.4 | 70.9 / 69.0 | 69.7 / 68.6 |
-| start-up settling (us) | at most 1000 | 1677 | no value | over 2000 |
-| model against transistors, 1 fC peak (%) | at most 5 | 0.15 | 0.09 | 0.30 |
+| gain (mV/fC) | 80 to 120 | 95.4 / 95.0 | 86.1 / 85.9 | 101.6 / 101.0 |
+| INL (% of full scale) | at most 1 | 0.13 / 0.07 | 0.09 / 0.07 | 0.22 / 0.11 |
+| undershoot (% of peak) | at most 2 | 0.27 / 0.28 | 0.36 / 0.40 | 0.22 / 0.21 |
+| power (mW) | at most 4 at tt | 3.11 | | |
+| peaking time (ns) | 45 to 55 at tt, 30 to 80 | 51.4 / 51.4 | 61.2 / 61.2 | 43.1 / 43.1 |
+| CSA open-loop gain (dB) | at least 70 | 79.2 | 78.9 | 77.3 |
+| CSA loop phase margin (deg) | at least 60 | 95.2 | 99.2 | 92.7 |
+| shaper loop phase margin (deg) | at least 60 | 83.2 | 91.4 | 78.7 |
+| replica loop phase margin (deg) | at least 60 | 70.7 / 69.3 | 71.0 / 69.1 | 69.7 / 68.6 |
+| start-up settling after a 10 us ramp (us) | at most 1000 | 414 | 724 | 304 |
+| start-up settling after a 1 ms ramp (us) | at most 1000 (project row) | 4 | 373 | 132 |
+| model against transistors, 1 fC peak (%) | at most 5 | 0.20 | 0.10 | 0.30 |
 
-The start-up row and the sigma of tau are missed; signoff/pending lists them with their figures, together
-with the stretch row, the planted fault that no row catches, and the misses of the crossing and margin
-records. At ss_cold the start-up bench's own
-operating point does not settle within the 2 ms transient fallback, so the run gives no value. The
-analog configurations of csa_amp and feedback_array pass whole (DRC, LVS, extraction and their row).
-The planted faults are three: M3 a quarter short (not caught, listed), C2 of two units (caught by the gain
-row) and, in feedback_array's layout, the pole-zero gates strapped to vgr (caught by LVS).
-doc/datasheet.rst gives the ports, the table of every row at every corner, the curves, the model's
-parameters and the design notes.
+Every row of the specification is met at every corner. The start-up time counts from the end of the
+supply and bias ramp, and every filtered bias node is among the nodes that must settle within 2 mV. The
+sigma of tau is missed, and signoff/pending lists it with its three recorded attempts, together with the
+stretch row, the planted fault that no row catches, and two CSA bias cascodes under 50 mV of saturation at
+ss, 1.62 V and 85 C (`make margins`). The crossing corners, ff at -40 C and 1.98 V among them, meet every
+row that the specification judges at every corner (`make crossings`, doc/results/crossings.txt), the
+decay constant only just, with 0.801 us at ss with cap low. The analog configurations of csa_amp and
+feedback_array pass whole (DRC, LVS, extraction and their row). The planted faults are three: M3 a quarter
+short (not caught, listed), C2 of two units (caught by the gain row) and, in feedback_array's layout, the
+pole-zero gates strapped to vgr (caught by LVS). `.ci/run` took 37 minutes on 8 cores for the three
+configurations side by side, above the 30 minutes aimed at: the models configuration's benches take 25
+minutes and its two fault runs 11. doc/datasheet.rst gives the ports, the table of every row at every corner,
+the curves, the recovery records, the model's parameters and the design notes.
 
 ## Use
 
