@@ -324,7 +324,9 @@ decay bench, csa_amp and feedback_array extracted), against 0.947 / 1.001, 1.088
 us before. At ss_cold two of the forty mismatch samples at 1 nA then fell outside 25% (1.27 and 1.29 us),
 so the mismatch row read exactly its 0.95. The falling part's resistor was shortened from 182 to 163 um,
 a tenth more falling current, which recentres tau at 0.947 / 1.002 us at tt, 1.077 / 1.123 us at ss_cold and
-0.835 / 0.888 us at ff_hot (same benches).
+0.835 / 0.888 us at ff_hot (same benches). One sample at 1 nA still reads 1.27 us, so the mismatch row
+reads 1.0 and 0.975 at 0 and 1 nA against 0.95 (sign-off run on b64fd99), and ss with cap low reads
+0.801 us at 0 nA (``make crossings``).
 
 Op-amp second stage at 1.62 V, 85 C
 -----------------------------------
