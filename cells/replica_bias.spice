@@ -258,7 +258,7 @@ XFD13 vfd vfd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.
 XFD14 vfd vfd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XFD15 vfd vfd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XFD16 vfd vfd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* one unit, a fifth of XV3, about 0.7 uA, into sixteen units of XNF
+* one unit, a fifth of XV3, about 0.8 uA, into sixteen units of XNF
 
 * PTAT over the resistor, taken out of the I2 reference so that I2 rises with the resistor corner and
 * works against the MIM corner, which the kit ties to it

@@ -190,6 +190,11 @@ def polarity(device):
     return "p" if "pfet" in device.model else "n"
 
 
+def matches(device, patterns):
+    """Whether the device's instance path matches one of the fnmatch patterns, in lower case."""
+    return any(fnmatch.fnmatchcase(device.path, pattern.lower()) for pattern in patterns)
+
+
 def report(devices, threshold_v=0.05, triode=(), filters=(), overdrive_v=0.1):
     """Rows (device, margin V, checked, flagged) and the figures.
 
@@ -200,9 +205,6 @@ def report(devices, threshold_v=0.05, triode=(), filters=(), overdrive_v=0.1):
     Devices matching a `filters` pattern are MOS resistors of a bias filter: they are not checked for
     saturation, and are flagged when their overdrive vgs - vth is below overdrive_v.
     """
-    def matches(device, patterns):
-        return any(fnmatch.fnmatchcase(device.path, pattern.lower()) for pattern in patterns)
-
     devices = list(devices)
     for pattern in filters:
         if not any(matches(device, [pattern]) for device in devices):
@@ -236,7 +238,7 @@ def table(rows, threshold_v, filters=(), overdrive_v=0.1):
     lines = [head]
     for device, value, checked, flagged in rows:
         notes = []
-        resistor = any(fnmatch.fnmatchcase(device.path, pattern.lower()) for pattern in filters)
+        resistor = matches(device, filters)
         if flagged:
             limit = f"overdrive < {1e3 * overdrive_v:g}" if resistor else f"< {1e3 * threshold_v:g}"
             notes.append(f"LOW ({limit} mV)")
