@@ -337,7 +337,7 @@ Blocks
    * - power_on
      - supply comparator re-armed below about 1.2 V, a 2 pF timer fed by a few nanoamperes and a Schmitt
        trigger; its outputs por and porb mark the power-on window
-     - 6.6 uA at tt outside the window, 6.4 uA of it in the supply comparator (the cell alone, operating point)
+     - 6.6 uA at tt outside the window, 6.4 uA of it in the supply comparator (the cell alone, schematic operating point)
    * - shaper_opamp
      - NMOS lvt input pair, PMOS lvt second stage, 120 fF Miller capacitor
      - 0.35 mA
