@@ -12,22 +12,14 @@ xanode in 0 anode
 xch in out ibias vdd 0 gate csa_out csa_out sum sum amp amp vg vg vgr vgr channel_probe
 cload out 0 2p
 
-* loop closed for DC through the resistor, signal through the capacitor; both settle within the 2 ms of a
-* transient operating point, and the gain is read against the gate itself
+* loop closed for DC through the resistor, signal through the capacitor; the gain is read against the gate itself
 rbreak in gate 10meg
 cdrive gate drive 10p
 vdrive drive 0 dc 0 ac 1
 
+.include probe_op.spice
+
 .control
-* Newton can fail at -40 C with the replica loop closed, so the search falls back to 2 ms of transient from
-* power-on; the vg check below voids a run that has not settled
-optran 0 1 1 1u 2m 0
-op
-let vg_error = abs(v(vg) - v(vgr))
-echo "op: vg and vgr differ by $&vg_error V"
-if vg_error > 1e-4
-  echo "Error: vg and vgr differ by more than 0.1 mV at the operating point"
-end
 ac dec 10 100 1meg
 meas ac out_db find vdb(csa_out) at=1e3
 meas ac gate_db find vdb(gate) at=1e3

@@ -17,16 +17,9 @@ cload out 0 2p
 vprobe csa_out csa_drive dc 0 ac 1
 iprobe 0 csa_drive dc 0 ac 0
 
+.include probe_op.spice
+
 .control
-* Newton can fail at -40 C with the replica loop closed, so the search falls back to 2 ms of transient from
-* power-on; the vg check below voids a run that has not settled
-optran 0 1 1 1u 2m 0
-op
-let vg_error = abs(v(vg) - v(vgr))
-echo "op: vg and vgr differ by $&vg_error V"
-if vg_error > 1e-4
-  echo "Error: vg and vgr differ by more than 0.1 mV at the operating point"
-end
 set wr_singlescale
 set wr_vecnames
 save v(csa_drive) v(csa_out) i(vprobe)

@@ -24,18 +24,11 @@ fshot in 0 vshot 1
 * 1 fC in 5 ns
 isig in 0 dc 0 ac 1 pwl(0 0 2u 0 2.0005u {qscale} 2.005u {qscale} 2.0055u 0)
 
+.include channel_op.spice
+
 .control
-* Newton can fail at -40 C with the replica loop closed, so the search falls back to 2 ms of transient from
-* power-on; the vg check below voids a run that has not settled
-optran 0 1 1 1u 2m 0
-op
-let vg_error = abs(v(xch.vg) - v(xch.vgr))
-echo "op: vg and vgr differ by $&vg_error V"
-if vg_error > 1e-4
-  echo "Error: vg and vgr differ by more than 0.1 mV at the operating point"
-end
 noise v(out) isig dec 40 10 1g
-setplot noise1
+setplot previous
 set wr_singlescale
 set wr_vecnames
 wrdata noise_spectrum.txt onoise_spectrum

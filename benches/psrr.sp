@@ -12,13 +12,7 @@ xanode in 0 anode
 xch in out ibias vdd 0 channel
 cload out 0 2p
 
-raid_gate aid_gate xch.vgr {aid_r}
-.nodeset v(in)={ns_in} v(xch.csa_out)={ns_csa} v(xch.vgr)={ns_vgr} v(xch.vg)={ns_vg} v(xch.sum)={ns_sum}
-+ v(xch.amp)={ns_amp}
-.control
-set op_nodes = ( in xch.csa_out xch.vgr xch.vg xch.sum xch.amp )
-.endc
-.include operating_point.spice
+.include channel_op.spice
 
 .control
 save v(out) v(xch.vref) v(vdd_pad)

@@ -21,16 +21,9 @@ isig in 0 pwl(0 0
 + 41.0000u 0 41.0005u {1.5*qscale} 41.0050u {1.5*qscale} 41.0055u 0
 + 53.0000u 0 53.0005u {2*qscale} 53.0050u {2*qscale} 53.0055u 0)
 
+.include channel_op.spice
+
 .control
-* Newton can fail at -40 C with the replica loop closed, so the search falls back to 2 ms of transient from
-* power-on; the vg check below voids a run that has not settled
-optran 0 1 1 1u 2m 0
-op
-let vg_error = abs(v(xch.vg) - v(xch.vgr))
-echo "op: vg and vgr differ by $&vg_error V"
-if vg_error > 1e-4
-  echo "Error: vg and vgr differ by more than 0.1 mV at the operating point"
-end
 save v(out) v(xch.amp) i(vsupply) v(vdd_pad)
 tran 1n 65u 0 1n
 set wr_singlescale

@@ -16,33 +16,34 @@ xanode in 0 anode
 xch in out ibias vdd 0 channel
 cload out 0 2p
 
-* a start for Newton near the settled point; the vg check below judges what it finds
-.nodeset v(xch.csa_out)=0.7 v(in)=0.7 v(xch.vg)=0.8 v(xch.vgr)=0.8 v(xch.vd)=0.8 v(xch.xcsa.vc1)=1.1
-
 * the ramp and the supply for the control block
 .csparam ramp_time = {ramp}
 .csparam vdd_final = {vdd}
 
+.include channel_op.spice
+
 .control
-* Newton can fail at -40 C with the replica loop closed, so the search falls back to 2 ms of transient with the
-* supply at its dc value; the vg check below voids a run that has not settled
-optran 0 1 1 1u 2m 0
-op
-let vg_error = abs(v(xch.vg) - v(xch.vgr))
-echo "op: vg and vgr differ by $&vg_error V"
-if vg_error > 1e-4
-  echo "Error: vg and vgr differ by more than 0.1 mV at the operating point"
-end
-let csa_op = v(xch.csa_out)
-let vg_op = v(xch.vg)
-let vgr_op = v(xch.vgr)
-let vc1_op = v(xch.xcsa.vc1)
-let vbn_op = v(xch.xcsa.vbn)
-let vbp_op = v(xch.xcsa.vbp)
-let vbpc_op = v(xch.xcsa.vbpc)
-let vref_op = v(xch.vref)
-let vped_op = v(xch.vped)
-let out_op = v(out)
+* the operating point that each node must settle to; set variables outlive the plots of later analyses
+let tmp = v(xch.csa_out)
+set csa_op = $&tmp
+let tmp = v(xch.vg)
+set vg_op = $&tmp
+let tmp = v(xch.vgr)
+set vgr_op = $&tmp
+let tmp = v(xch.xcsa.vc1)
+set vc1_op = $&tmp
+let tmp = v(xch.xcsa.vbn)
+set vbn_op = $&tmp
+let tmp = v(xch.xcsa.vbp)
+set vbp_op = $&tmp
+let tmp = v(xch.xcsa.vbpc)
+set vbpc_op = $&tmp
+let tmp = v(xch.vref)
+set vref_op = $&tmp
+let tmp = v(xch.vped)
+set vped_op = $&tmp
+let tmp = v(out)
+set out_op = $&tmp
 
 let tstop = ramp_time + 2m
 * pwl pairs (0, 0) and (ramp, final value) for the supply and the bias
@@ -56,20 +57,22 @@ let bias_ramp[0] = 0
 let bias_ramp[1] = 0
 let bias_ramp[2] = ramp_time
 let bias_ramp[3] = 1
+* the array gate's aid holds it at 0 V with everything else at power-on, so it carries no current after
+alter vaid_gate dc = 0
 alter @vsupply[pwl] = supply_ramp
 alter @vramp[pwl] = bias_ramp
 save v(xch.csa_out) v(xch.vg) v(xch.vgr) v(xch.xcsa.vc1) v(xch.xcsa.vbn) v(xch.xcsa.vbp) v(xch.xcsa.vbpc) v(xch.vref) v(xch.vped) v(out) v(xch.por)
 tran 0.5u $&tstop 0 0.5u
-let csa_ref = 0*time + op1.csa_op
-let vg_ref = 0*time + op1.vg_op
-let vgr_ref = 0*time + op1.vgr_op
-let vc1_ref = 0*time + op1.vc1_op
-let vbn_ref = 0*time + op1.vbn_op
-let vbp_ref = 0*time + op1.vbp_op
-let vbpc_ref = 0*time + op1.vbpc_op
-let vref_ref = 0*time + op1.vref_op
-let vped_ref = 0*time + op1.vped_op
-let out_ref = 0*time + op1.out_op
+let csa_ref = 0*time + $csa_op
+let vg_ref = 0*time + $vg_op
+let vgr_ref = 0*time + $vgr_op
+let vc1_ref = 0*time + $vc1_op
+let vbn_ref = 0*time + $vbn_op
+let vbp_ref = 0*time + $vbp_op
+let vbpc_ref = 0*time + $vbpc_op
+let vref_ref = 0*time + $vref_op
+let vped_ref = 0*time + $vped_op
+let out_ref = 0*time + $out_op
 let ramp_end = 0*time + ramp_time
 set wr_singlescale
 set wr_vecnames

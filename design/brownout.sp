@@ -20,16 +20,9 @@ cload out 0 2p
 .csparam edge_time = {edge}
 .csparam hold_time = {hold}
 
+.include ../benches/channel_op.spice
+
 .control
-* Newton can fail at -40 C with the replica loop closed, so the search falls back to 2 ms of transient with the
-* supply at its dc value; the vg check below voids a run that has not settled
-optran 0 1 1 1u 2m 0
-op
-let vg_error = abs(v(xch.vg) - v(xch.vgr))
-echo "op: vg and vgr differ by $&vg_error V"
-if vg_error > 1e-4
-  echo "Error: vg and vgr differ by more than 0.1 mV at the operating point"
-end
 
 let dip_end = dip_start + 2 * edge_time + hold_time
 let tstop = dip_end + 1.5m

@@ -24,16 +24,9 @@ xanode in 0 anode
 xch in out ibias vdd 0 channel
 cload out 0 2p
 
+.include channel_op.spice
+
 .control
-* Newton can fail at -40 C with the replica loop closed, so the search falls back to 2 ms of transient from
-* power-on; the vg check below voids a run that has not settled
-optran 0 1 1 1u 2m 0
-op
-let vg_error = abs(v(xch.vg) - v(xch.vgr))
-echo "op: vg and vgr differ by $&vg_error V"
-if vg_error > 1e-4
-  echo "Error: vg and vgr differ by more than 0.1 mV at the operating point"
-end
 let supply_ma = -i(vsupply)*1e3
 echo "in_v = $&v(in)"
 echo "csa_out_v = $&v(xch.csa_out)"

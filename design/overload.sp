@@ -20,16 +20,9 @@ isig in 0 pwl(0 0
 + 35.0000u 0 35.0005u {qscale} 35.0050u {qscale} 35.0055u 0
 + 55.0000u 0 55.0005u {qscale} 55.0050u {qscale} 55.0055u 0)
 
+.include ../benches/channel_op.spice
+
 .control
-* Newton can fail at -40 C with the replica loop closed, so the search falls back to 2 ms of transient with the
-* supply at its dc value; the vg check below voids a run that has not settled
-optran 0 1 1 1u 2m 0
-op
-let vg_error = abs(v(xch.vg) - v(xch.vgr))
-echo "op: vg and vgr differ by $&vg_error V"
-if vg_error > 1e-4
-  echo "Error: vg and vgr differ by more than 0.1 mV at the operating point"
-end
 save v(out) v(in) v(xch.csa_out) v(xch.vg) v(xch.por) v(vdd)
 tran 1n 57u 0 2n
 set wr_singlescale

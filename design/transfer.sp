@@ -35,16 +35,9 @@ isig in 0 pwl(0 0
 + 148.0000u 0 148.0005u {1.9*qscale} 148.0050u {1.9*qscale} 148.0055u 0
 + 156.0000u 0 156.0005u {2*qscale} 156.0050u {2*qscale} 156.0055u 0)
 
+.include ../benches/channel_op.spice
+
 .control
-* Newton can fail at -40 C with the replica loop closed, so the search falls back to 2 ms of transient from
-* power-on; the vg check below voids a run that has not settled
-optran 0 1 1 1u 2m 0
-op
-let vg_error = abs(v(xch.vg) - v(xch.vgr))
-echo "op: vg and vgr differ by $&vg_error V"
-if vg_error > 1e-4
-  echo "Error: vg and vgr differ by more than 0.1 mV at the operating point"
-end
 save v(out) v(xch.amp) i(vsupply) v(vdd_pad)
 tran 1n 163u 0 1n
 set wr_singlescale

@@ -41,14 +41,13 @@ def format_figures(figures):
 
 
 FALLBACK = "Transient op started"
-FALLBACK_DONE = "Transient op finished successfully"
 
 
 def check_run_log():
-    """Inside a sign-off run, refuse an operating point whose transient fallback did not finish.
+    """Inside a sign-off run, refuse an operating point that came from ngspice's transient fallback.
 
-    The decks let ngspice fall back to a transient from power-on where Newton fails, and check themselves
-    that the slow gate filter has settled (vg against vgr).
+    Every deck searches its operating point and solves it by Newton (benches/operating_point.spice); a
+    transient from power-on would leave the slow gate filter short of its value.
     """
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -59,8 +58,8 @@ def check_run_log():
             text = handle.read()
     except OSError as error:
         raise MeasureError(f"cannot read the simulator log {path}: {error}") from None
-    if text.count(FALLBACK) != text.count(FALLBACK_DONE):
-        raise MeasureError(f"{path}: the transient fallback of the operating point did not finish")
+    if FALLBACK in text:
+        raise MeasureError(f"{path}: the operating point came from the transient fallback, not from Newton")
 
 
 def run(prog, measure, argv=None):

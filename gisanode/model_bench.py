@@ -12,7 +12,7 @@ import sys
 import numpy as np
 
 from gisanode import extract, model, noise, wrdata
-from gisanode.cli import FALLBACK, FALLBACK_DONE, format_figures
+from gisanode.cli import FALLBACK, format_figures
 from gisanode.errors import MeasureError
 from gisanode.pulse import pulse_peak
 
@@ -51,7 +51,7 @@ def write_deck(source, folder, name, header, netlist):
 
 
 def simulate(deck, folder, outputs):
-    """Run ngspice on one deck; any error, unfinished fallback or missing output fails."""
+    """Run ngspice on one deck; any error, transient fallback or missing output fails."""
     log = os.path.splitext(deck)[0] + ".log"
     for name in outputs:
         if os.path.exists(os.path.join(folder, name)):
@@ -63,8 +63,8 @@ def simulate(deck, folder, outputs):
     errors = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
     if done.returncode != 0 or errors:
         raise MeasureError(f"{deck}: ngspice exit {done.returncode}; {errors[0] if errors else 'see ' + log}")
-    if text.count(FALLBACK) != text.count(FALLBACK_DONE):
-        raise MeasureError(f"{log}: the transient fallback of the operating point did not finish")
+    if FALLBACK in text:
+        raise MeasureError(f"{log}: the operating point came from the transient fallback, not from Newton")
     missing = [name for name in outputs if not os.path.exists(os.path.join(folder, name))]
     if missing:
         raise MeasureError(f"{deck}: wrote no {', '.join(missing)}")

@@ -15,11 +15,18 @@ def test_clean_log_passes(tmp_path, monkeypatch):
     check_run_log()
 
 
-def test_finished_transient_fallback_passes(tmp_path, monkeypatch):
+def test_stepping_without_fallback_passes(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    check_run_log()
+
+
+def test_finished_transient_fallback_fails(tmp_path, monkeypatch):
     (tmp_path / "run.log").write_text("Warning: gmin stepping failed\nNote: Transient op started\n"
                                       "Note: Transient op finished successfully\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    check_run_log()
+    with pytest.raises(MeasureError):
+        check_run_log()
 
 
 def test_unfinished_transient_fallback_fails(tmp_path, monkeypatch):

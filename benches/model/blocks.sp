@@ -9,11 +9,11 @@ rsupply vdd_pad vdd 0.5
 
 xbias ibias 0 bias_source
 xanode in 0 anode
-xp in out ibias vdd 0 csa_out sum_fe sum amp shp vref vg vgr model_probe
+xch in out ibias vdd 0 csa_out sum_fe sum amp vg vgr model_probe
 cload out 0 2p
 
 * front end into a summing node held at vref; vhold reads the pole-zero current
-ehold hold 0 vref 0 1
+ehold hold 0 xch.vref 0 1
 vhold sum_fe hold 0
 
 * the shaper's summing node carries a copy of C1, whose bottom plates sit on the quiet csa_out in the channel
@@ -28,34 +28,27 @@ fshot in 0 vshot 1
 isig in 0 dc 0 ac 1 pwl(0 0 2u 0 2.0005u {0.25*qscale} 2.005u {0.25*qscale} 2.0055u 0)
 ishp 0 sum dc 0 ac 1 pwl(0 0 2u 0 2.0005u {20*qscale} 2.005u {20*qscale} 2.0055u 0)
 
+.include ../probe_op.spice
+
 .control
-* Newton can fail at -40 C with the replica loop closed, so the search falls back to 2 ms of transient from
-* power-on; the vg check below voids a run that has not settled
-optran 0 1 1 1u 2m 0
-op
-let vg_error = abs(v(vg) - v(vgr))
-echo "op: vg and vgr differ by $&vg_error V"
-if vg_error > 1e-4
-  echo "Error: vg and vgr differ by more than 0.1 mV at the operating point"
-end
 set wr_singlescale
 set wr_vecnames
 
 * input noise of the front end at two detector capacitances
 noise v(csa_out) isig dec 20 1k 1g
-setplot noise1
+setplot previous
 wrdata front_noise.txt inoise_spectrum
 setplot const
 alter c.xanode.cdet = 1.2p
 noise v(csa_out) isig dec 20 1k 1g
-setplot noise3
+setplot previous
 wrdata front_noise_wide.txt inoise_spectrum
 setplot const
 alter c.xanode.cdet = 0.8p
 
 * own noise of the shaper and follower
 noise v(out) ishp dec 20 1k 1g
-setplot noise5
+setplot previous
 wrdata shaper_noise.txt onoise_spectrum
 setplot const
 
@@ -65,15 +58,15 @@ let sum_re = real(v(sum))
 let sum_im = imag(v(sum))
 let amp_re = real(v(amp))
 let amp_im = imag(v(amp))
-let shp_re = real(v(shp))
-let shp_im = imag(v(shp))
+let shp_re = real(v(xch.shp))
+let shp_im = imag(v(xch.shp))
 let out_re = real(v(out))
 let out_im = imag(v(out))
 wrdata shaper_ac.txt sum_re sum_im amp_re amp_im shp_re shp_im out_re out_im
 
 * 0.25 fC into the front end, 20 fC into the shaper
-save v(csa_out) i(vhold) v(amp) v(shp) v(out)
+save v(csa_out) i(vhold) v(amp) v(xch.shp) v(out)
 tran 1n 10u 0 1n
-wrdata blocks_tran.txt v(csa_out) i(vhold) v(amp) v(shp) v(out)
+wrdata blocks_tran.txt v(csa_out) i(vhold) v(amp) v(xch.shp) v(out)
 .endc
 .end

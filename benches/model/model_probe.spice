@@ -1,4 +1,4 @@
-.subckt model_probe in out ibias vdd vss csa_out sum_fe sum amp shp vref vg vgr
+.subckt model_probe in out ibias vdd vss csa_out sum_fe sum amp vg vgr
 * channel wiring of cells/channel.spice with the summing node split between the pole-zero network (sum_fe)
 * and the shaper (sum); a bench holds the one and drives the other
 xcsa in csa_out ib_csa vdd vss csa_amp
