@@ -28,10 +28,11 @@ iprobe_vg 0 vg_drive dc 0 ac 0
 * power-on; the vg check below voids a run that has not settled
 optran 0 1 1 1u 2m 0
 op
+* inside the window the gate buffer drives vg, and its offset leaves vg a few millivolts from vgr
 let vg_error = abs(v(vg_load) - v(vgr_load))
 echo "op: vg and vgr differ by $&vg_error V"
-if vg_error > 1e-4
-  echo "Error: vg and vgr differ by more than 0.1 mV at the operating point"
+if vg_error > 5e-3
+  echo "Error: vg and vgr differ by more than 5 mV at the operating point"
 end
 let por_level = v(xch.por)
 echo "op: por at $&por_level V"

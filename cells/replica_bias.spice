@@ -333,13 +333,7 @@ XNT2 tail vped vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1
 XNT3 tail vped vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNT4 tail vped vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNT5 tail vped vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* tail, five pedestal units for 10 nA, one I2 stack: no sink from vgr exceeds half of I2 outside the window
-XTW1 tail por tw vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTW2 tw ibias tw2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTW3 tw2 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* two 0.5/20 in series from ibias, about 50 nA more tail inside the power-on window, so that vgr and vg fall
-* about five times faster; 0.5 um keeps ss_cold inside the model's bins, and a larger boost made the kick and
-* the tail trade vgr back and forth
+* tail, five pedestal units for 10 nA, one I2 stack, so that no sink from vgr exceeds half of I2
 XSA sa vd tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSB sense ref tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * regular threshold, so that the pair's common source sits low enough for vgr 110 mV below vd at ff_hot
@@ -369,8 +363,23 @@ XCC vgr vd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XF1 vgr vss f1 vgr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XF2 f1 vss vg vgr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * triode pair with the gates grounded, 3 MOhm a device at tt; it carries no DC current, so vg equals vgr
-XFB vgr porb vg vgr sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bypass inside the power-on window, tens of kOhm, so that vg follows vgr while the loop starts
+
+* gate buffer inside the power-on window
+XBS buffer_tail por buffer_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBT buffer_source ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* about 0.2 uA from ibias, so vg slews at about 15 V/ms on its 12 pF
+XBA buffer_mirror vgr buffer_tail vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBB vg vg buffer_tail vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 32 um2 a side for about 1 mV of offset; the gain of 200 keeps the systematic part within 3 mV
+XBLA buffer_mirror buffer_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBLB vg buffer_mirror buffer_supply vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt, so that the mirror leaves XBA its drain room at 1.62 V and -40 C
+XBE buffer_supply porb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBO buffer_mirror por vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Outside the window XBO turns the mirror off and XBE opens the output branch. XBE has a regular threshold
+* because XBLB alone leaks about 0.2 nA at ff_hot, which would hold vg a millivolt off vgr through the filter.
+* Inside it vgr carries only the gate of XBA, and the 12 pF stays off the loop, whose crossover is set by the
+* 10 nA sense tail as outside the window.
 XCG1 vss vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCG2 vss vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCG3 vss vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
