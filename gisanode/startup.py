@@ -1,7 +1,8 @@
 """Settling time after the supply ramp, against the same corner's operating point.
 
 The time counts from the start column's value (the end of the ramp) when one is named, else from the
-start of the record; a signal settled before that start reads 0.
+start of the record; a signal settled before that start reads 0. The CSA output's swing counts from the
+same time.
 """
 import argparse
 
@@ -43,7 +44,16 @@ def window_close(time, signal, level):
     return time[np.nonzero(high)[0][-1] + 1]
 
 
-def measure(table, pairs, band, start=None, window=None):
+def swing(time, signal, reference, band, origin):
+    """Largest distance from the reference after the signal first comes within band of it, from origin on."""
+    distance = np.abs(signal - reference)
+    near = (time >= origin) & (distance <= band)
+    if not near.any():
+        raise MeasureError(f"never comes within {band * 1e3:.3g} mV of the operating point")
+    return float(distance[np.argmax(near):].max())
+
+
+def measure(table, pairs, band, start=None, window=None, swing_pair=None, swing_band=20e-3):
     origin = table.scale[0] if start is None else start_time(table, start)
     times = []
     for signal, reference in pairs:
@@ -55,6 +65,13 @@ def measure(table, pairs, band, start=None, window=None):
     if window is not None:
         column, level = window
         figures["window_us"] = 1e6 * max(0.0, window_close(table.scale, table[column], level) - origin)
+    if swing_pair is not None:
+        signal, reference = swing_pair
+        try:
+            largest = swing(table.scale, table[signal], table[reference], swing_band, origin)
+        except MeasureError as error:
+            raise MeasureError(f"{signal}: {error}") from None
+        figures["csa_swing_mv"] = 1e3 * largest
     return figures
 
 
@@ -68,6 +85,10 @@ def parser():
     p.add_argument("--start", metavar="COLUMN", help="a constant column holding the time to count from")
     p.add_argument("--window", nargs=2, metavar=("COLUMN", "LEVEL"),
                    help="the power-on window's signal and a level; prints window_us, when it last falls below")
+    p.add_argument("--swing", nargs=2, metavar=("SIGNAL", "REFERENCE"),
+                   help="the CSA output and its operating point; prints csa_swing_mv, its largest distance from the "
+                        "operating point after it first comes within the swing band")
+    p.add_argument("--swing-band", type=float, default=20e-3, help="swing band, V (20e-3)")
     return p
 
 
@@ -75,8 +96,11 @@ def main(argv=None):
     args = parser().parse_args(argv)
     if not args.band > 0:
         raise MeasureError(f"band {args.band} V must be positive")
+    if not args.swing_band > 0:
+        raise MeasureError(f"swing band {args.swing_band} V must be positive")
     names = [name for pair in args.pair for name in pair]
     names += [args.start] if args.start else []
+    names += args.swing or []
     window = None
     if args.window:
         try:
@@ -85,7 +109,8 @@ def main(argv=None):
             raise MeasureError(f"window level {args.window[1]!r} is not a number") from None
         names.append(window[0])
     table = wrdata.read(resolve(args.file), require=names, scale="time")
-    return measure(table, args.pair, args.band, start=args.start, window=window)
+    return measure(table, args.pair, args.band, start=args.start, window=window, swing_pair=args.swing,
+                   swing_band=args.swing_band)
 
 
 if __name__ == "__main__":

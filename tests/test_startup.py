@@ -96,3 +96,56 @@ def test_garbled_window_level_fails(tmp_path):
     path.write_text("time y y_ref por\n0 0.5 0.45 0\n1e-3 0.45 0.45 0\n")
     with pytest.raises(MeasureError):
         startup.main([str(path), "--pair", "y", "y_ref", "--window", "por", "high"])
+
+
+def swing_record(dt=0.5e-6):
+    """CSA output that crosses its operating point during the ramp, rests near the rail, then settles with a
+    +35 mV bump and a -12 mV dip."""
+    t = np.arange(0.0, 400e-6 + dt / 2, dt)
+    reference = np.full_like(t, 0.65)
+    y = np.interp(t, [0, 5e-6, 10e-6, 40e-6, 60e-6, 100e-6, 140e-6, 180e-6, 400e-6],
+                  [0.0, 0.65, 1.6, 1.6, 0.655, 0.685, 0.638, 0.65, 0.65])
+    return t, y, reference
+
+
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_swing_after_the_band_is_entered(polarity):
+    t, y, ref = swing_record()
+    y = ref + polarity * (y - ref)
+    figures = startup.measure(table(t, y=y, y_ref=ref, t0=np.full_like(t, 10e-6)), [("y", "y_ref")], 2e-3,
+                              start="t0", swing_pair=("y", "y_ref"))
+    assert figures["csa_swing_mv"] == pytest.approx(35.0, abs=0.1)
+
+
+def test_swing_counts_only_after_the_start():
+    t, y, ref = swing_record()
+    figures = startup.measure(table(t, y=y, y_ref=ref), [("y", "y_ref")], 2e-3, swing_pair=("y", "y_ref"))
+    assert figures["csa_swing_mv"] == pytest.approx(950.0, abs=0.1)
+
+
+def test_swing_of_a_signal_that_never_comes_near_fails():
+    t, y, ref = swing_record()
+    y = np.where(t > 45e-6, 0.675, y)
+    with pytest.raises(MeasureError):
+        startup.measure(table(t, y=y, y_ref=ref, t0=np.full_like(t, 10e-6)), [("y", "y_ref")], 30e-3,
+                        start="t0", swing_pair=("y", "y_ref"))
+
+
+def test_swing_without_its_reference_fails():
+    t, y, ref = swing_record()
+    with pytest.raises(MeasureError):
+        startup.measure(table(t, y=y, y_ref=ref), [("y", "y_ref")], 2e-3, swing_pair=("y", "csa_ref"))
+
+
+def test_garbled_swing_input_fails(tmp_path):
+    path = tmp_path / "startup.txt"
+    path.write_text("time y y_ref\n0 0.5 0.45\n1e-3 0.45 nan\n")
+    with pytest.raises(MeasureError):
+        startup.main([str(path), "--pair", "y", "y_ref", "--swing", "y", "y_ref"])
+
+
+def test_swing_column_missing_from_the_file_fails(tmp_path):
+    path = tmp_path / "startup.txt"
+    path.write_text("time y y_ref\n0 0.5 0.45\n1e-3 0.45 0.45\n")
+    with pytest.raises(MeasureError):
+        startup.main([str(path), "--pair", "y", "y_ref", "--swing", "v(xch.csa_out)", "csa_ref"])
