@@ -55,9 +55,9 @@ XCT9 vss t vss vss sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=2
 XCT10 vss t vss vss sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCT11 vss t vss vss sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCT12 vss t vss vss sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* pfet in accumulation, its well on vss, 1200 um2 for about 7 pF above 0.3 V. Its oxide moves by 4% over
-* the process, where the MIM capacitor moves by 15% with the resistor corner and would double the spread of
-* the window.
+* pfet in accumulation with its well on vss, 1200 um2 for about 9 pF above 0.4 V. Its oxide moves by 4% over
+* the process, while the MIM capacitor moves by 15% together with the resistor and would bring the spread of
+* the window close to the factor of 2 that 200 to 400 us allows.
 XR1 t lo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * re-arms the timer within a microsecond of a dip below the comparator's threshold
 
