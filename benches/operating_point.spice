@@ -20,6 +20,13 @@ vaid_drain xch.vd aid_drain dc 0
 xaid_drain aid_drain xch.xbias.ref aid_inductor
 
 .control
+* Newton from the bare start often fails here and the dynamic gmin stepping after it fails too; twenty fixed gmin
+* steps converge in about half the time
+option gminsteps=20
+if $?op_vg_tolerance = 0
+  set op_vg_tolerance = 1e-4
+end
+
 * bracket, from the CSA input up by 0.45 V
 op
 let tmp = v($op_nodes[1])
@@ -87,8 +94,8 @@ let vg_error = abs(v($op_nodes[3]) - v($op_nodes[2]))
 let drain_aid = abs(i(vaid_drain))
 let gate_aid = abs(i(vaid_gate))
 echo "op: vg and vgr differ by $&vg_error V; the drain aid carries $&drain_aid A and the gate aid $&gate_aid A"
-if vg_error > 1e-4
-  echo "Error: vg and vgr differ by more than 0.1 mV at the operating point"
+if vg_error > $op_vg_tolerance
+  echo "Error: vg and vgr differ by more than $op_vg_tolerance V at the operating point"
 end
 * 5 pA is 0.03% of I2; 2 nA from the sense stage moves the array drain by about 10 mV from its own balance
 if drain_aid > 5e-12
