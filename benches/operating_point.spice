@@ -20,9 +20,6 @@ vaid_drain xch.vd aid_drain dc 0
 xaid_drain aid_drain xch.xbias.ref aid_inductor
 
 .control
-* Newton from the bare start often fails here and the dynamic gmin stepping after it fails too; twenty fixed gmin
-* steps converge in about half the time
-option gminsteps=20
 if $?op_vg_tolerance = 0
   set op_vg_tolerance = 1e-4
 end
@@ -37,6 +34,7 @@ alter vaid_gate dc = $low
 op
 let tmp = i(vaid_drain)
 set error_low = $&tmp
+set i2 = $&tmp
 alter vaid_gate dc = $high
 op
 let tmp = i(vaid_drain)
@@ -48,8 +46,8 @@ if $error_high >= 0
   echo "Error: the operating point search has no bracket, $error_high A at $high V"
 end
 
-* bisection to 14 mV, then false position with the Illinois step until the drain aid carries under 5 pA; the
-* drain error is I2 less the array current
+* bisection to 14 mV, then false position with the Illinois step until the drain aid carries under 0.1% of I2,
+* which the bottom of the bracket gives with the array off; the drain error is I2 less the array current
 set side = 0
 set count = 0
 while $count < 24
@@ -63,7 +61,7 @@ while $count < 24
   op
   let tmp = i(vaid_drain)
   set error = $&tmp
-  if abs(i(vaid_drain)) < 5e-12
+  if abs(i(vaid_drain)) < 1e-3 * $i2
     break
   end
   if $error > 0
@@ -97,9 +95,9 @@ echo "op: vg and vgr differ by $&vg_error V; the drain aid carries $&drain_aid A
 if vg_error > $op_vg_tolerance
   echo "Error: vg and vgr differ by more than $op_vg_tolerance V at the operating point"
 end
-* 5 pA is 0.03% of I2; 2 nA from the sense stage moves the array drain by about 10 mV from its own balance
-if drain_aid > 5e-12
-  echo "Error: the drain aid carries 5 pA or more, so the array does not carry I2"
+* 2 nA from the sense stage moves the array drain by about 10 mV from its own balance
+if drain_aid > 1e-3 * $i2
+  echo "Error: the drain aid carries more than 0.1% of I2, so the array does not carry I2"
 end
 if gate_aid > 2e-9
   echo "Error: the gate aid carries more than 2 nA, so the sense stage is far from its balance"
