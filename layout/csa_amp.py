@@ -258,18 +258,18 @@ sink_tier = Tier(mirror_tier.next, LEFT, [
 well_y = sink_tier.next + RING + 0.6
 mp1 = fingers(11, "vbp", "vdd", "fold")
 pmirror_tier = Tier(well_y + 0.3, LEFT, [
-    device("p", 20, 2, ["vdd", "vdd"] + mp1),
-    device("p", 2, 2, ["vdd", "vbp", "vbnc"]),
-    device("p", 3.8, 2, ["vdd", "vbpd", "p0"]),
-    device("p", 2, 2, ["vc1d", "vbp", "vdd"]),
-    device("p", 20, 2, mp1[::-1] + ["vdd", "vdd"]),
+    device("p", 24, 2, ["vdd", "vdd"] + mp1),
+    device("p", 2.4, 2, ["vdd", "vbp", "vbnc"]),
+    device("p", 4.56, 2, ["vdd", "vbpd", "p0"]),
+    device("p", 2.4, 2, ["vc1d", "vbp", "vdd"]),
+    device("p", 24, 2, mp1[::-1] + ["vdd", "vdd"]),
 ], top=["vdd", "fold", "vbnc", "p0", "vc1d"], bottom=["vbp", "vbpd", "vdd"])
 
 # pmos cascode, its reference and bias diode, vc1 resistor
 cascode_tier = Tier(pmirror_tier.next, LEFT, [
     device("p", 20, 0.75, fingers(8, "vbpc", "fold", "out"), lvt=True),
     device("p", 16, 0.75, ["p0", "vbpc", "vbpd"], lvt=True),
-    device("p", 1.1, 4, ["vdd", "vbpcd", "vbpcd"], lvt=True),
+    device("p", 1.25, 4, ["vdd", "vbpcd", "vbpcd"], lvt=True),
     device("p", 0.5, 20, ["vc1", "vss", "vc1d"], lvt=True),
 ], top=["fold", "out", "p0", "vbpd", "vdd", "vbpcd", "vc1", "vc1d"], bottom=["vbpc", "vbpcd", "vss"])
 
