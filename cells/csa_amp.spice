@@ -47,8 +47,11 @@ XMN4 vbpcd vbn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=2 ad=1.015 as=1.015 pd=7.
 XMP4 vbpcd vbpcd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 * 0.5/20 in triode: 330 kOhm
 XRC vbpcd vdd vbpc vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* lvt 40/20: 6.7 pF, 70 kHz with XRC
-XCC vss vbpc vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=20 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+* lvt 35/20 to vss and lvt 9/20 to vdd: 6.6 pF, 73 kHz with XRC. The split lets the fold follow about a third
+* of any supply ripple above 100 kHz, where the currents through MP1's and M1C's output conductances cancel;
+* with the whole filter on either rail the CSA output moves 6 to 25 dB more at 1 MHz
+XCC vss vbpc vss vss sky130_fd_pr__nfet_01v8_lvt w=35 l=20 nf=2 ad=5.075 as=10.15 pd=35.58 ps=71.16
+XCCP vdd vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=20 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * nmos cascode bias
 * 2.4/2: 1/220 of MP1, 5 uA

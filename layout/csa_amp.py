@@ -228,10 +228,10 @@ filter_tier = Tier(max(input_tier.next, ring_top + 0.8), LEFT, [
     device("n", 0.5, 20, ["vbpd", "vdd", "vbp"]),
 ], top=["vss", "ib", "vbn", "vbpd", "vbp"], bottom=["vc1", "vdd"])
 
-# vbn and vbpc filters
+# vbn filter and the vss part of the vbpc filter
 cap_tier = Tier(filter_tier.next, LEFT, [
     device("n", 20, 20, fingers(2, "vbn", "vss", "vss"), lvt=True),
-    device("n", 20, 20, fingers(2, "vbpc", "vss", "vss"), lvt=True),
+    device("n", 17.5, 20, fingers(2, "vbpc", "vss", "vss"), lvt=True),
 ], top=["vss"], bottom=["vbn", "vbpc"])
 
 # nmos mirror in common centroid: MN1 halves outside, MN0 and MN3 halves around MN4
@@ -265,12 +265,13 @@ pmirror_tier = Tier(well_y + 0.3, LEFT, [
     device("p", 24, 2, mp1[::-1] + ["vdd", "vdd"]),
 ], top=["vdd", "fold", "vbnc", "p0", "vc1d"], bottom=["vbp", "vbpd", "vdd"])
 
-# pmos cascode, its reference and bias diode, vc1 resistor
+# pmos cascode, its reference and bias diode, vc1 resistor, vdd part of the vbpc filter
 cascode_tier = Tier(pmirror_tier.next, LEFT, [
     device("p", 20, 0.75, fingers(8, "vbpc", "fold", "out"), lvt=True),
     device("p", 16, 0.75, ["p0", "vbpc", "vbpd"], lvt=True),
     device("p", 1.25, 4, ["vdd", "vbpcd", "vbpcd"], lvt=True),
     device("p", 0.5, 20, ["vc1", "vss", "vc1d"], lvt=True),
+    device("p", 9, 20, fingers(1, "vbpc", "vdd", "vdd"), lvt=True),
 ], top=["fold", "out", "p0", "vbpd", "vdd", "vbpcd", "vc1", "vc1d"], bottom=["vbpc", "vbpcd", "vss"])
 
 # vbp filter
