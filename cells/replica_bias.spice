@@ -383,11 +383,44 @@ XCG8 vss vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=
 * CSA output, and each percent that vg follows it moves the pole-zero current by about 0.7%.
 
 * vref, a follower Vgs on a PTAT drop
-XPR vraw pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNV1 vrn ibias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNV2 vrn ibias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNV3 vrn ibias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNV4 vrn ibias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNV5 vrn ibias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNV6 vrn ibias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* six units of XN0 for 2.5 uA
+XNVC vrg ibias vrn vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* native, so that it sits near ibias and the units keep their drain voltage while vrg follows vdd
+XPV vrp vrg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+XPVC vrg vrk vrp vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=1 nf=16 ad=37.12 as=41.76 pd=260.64 ps=293.22
+XPR1 vrs vrg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+XPR2 vrs vrg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+XPR3 vrs vrg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+XPR4 vrs vrg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+* four copies of XPV for 10 uA, in weak inversion, since vraw leaves the stack 0.3 V at ss, 1.62 V and 85 C
+XPRC1 vraw vrc vrs vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+XPRC2 vraw vrc vrs vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+XPRC3 vraw vrc vrs vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+XPRC4 vraw vrc vrs vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+XRB vdd vrb vss sky130_fd_pr__res_high_po w=0.35 l=185
+XPVB vrc vrc vrb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNVB vrc ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNVF vrb vfd vss vss sky130_fd_pr__nfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* cascode gate: XRB drops about 70 mV of the falling current and XPVB, about twelve times denser than XPRC,
+* adds a PTAT step, so XPR keeps 60 mV over its vdsat from -40 to 85 C and XPRC still fits at ss, 1.62 V, 85 C
+XE1 vrm vrs vrt vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XE2 vrk vrp vrt vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XE3 vrm vrm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XE4 vrk vrm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XE5 vrt ibias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* error amplifier: it drives XPVC until XPV's drain equals XPR's, so the copy stays exact however far XPR's
+* vsd moves with the supply; the long pair keeps its offset to a few millivolts
 XNR vraw vraw vrd vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * one finger of the output follower at its current density and body bias, so out rests near the drop below
-XRR vrd vss vss sky130_fd_pr__res_high_po w=0.35 l=49.5
-* 50 kOhm, 0.5 V at 10 uA
+XRR vrd vss vss sky130_fd_pr__res_high_po w=0.35 l=48.3
+* 49 kOhm, 0.49 V at 10 uA; at 50 kOhm the full current at ss, 1.62 V and 85 C lifts the op-amp output
+* far enough to leave its XM6 under 50 mV of saturation
 
 * vref filter, about 35 kHz
 XG1 vraw vss g1 vraw sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
