@@ -46,8 +46,8 @@ if $error_high >= 0
   echo "Error: the operating point search has no bracket, $error_high A at $high V"
 end
 
-* bisection to 14 mV, then false position with the Illinois step until the drain aid carries under 0.1% of I2,
-* which the bottom of the bracket gives with the array off; the drain error is I2 less the array current
+* bisection to 14 mV, then false position with the Illinois step until the drain aid carries under 0.1% of I2;
+* the drain error is I2 less the array current, so its largest value, with the array off, stands for I2
 set side = 0
 set count = 0
 while $count < 24
@@ -61,6 +61,9 @@ while $count < 24
   op
   let tmp = i(vaid_drain)
   set error = $&tmp
+  if $error > $i2
+    set i2 = $error
+  end
   if abs(i(vaid_drain)) < 1e-3 * $i2
     break
   end
