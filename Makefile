@@ -2,10 +2,11 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/gisanode.toml
 CORNERS := tt ss_cold ff_hot
-# weak-inversion units, triode filters, MOS resistors and capacitors, power-on switches and logic
+# weak-inversion units, triode filters, MOS resistors and capacitors, power-on switches and logic, and the gate
+# buffer and timer comparator, which rest off or at a rail outside the power-on window
 TRIODE := --triode 'xch.xfb.*' --triode 'xch.xbias.xf*' --triode 'xch.xbias.xg*' --triode 'xch.xbias.xc*' \
   --triode 'xch.xcsa.xr*' --triode 'xch.xcsa.xc*' --triode 'xch.xbias.xk*' --triode 'xch.xbias.xq*[bcd]' \
-  --triode 'xch.xbias.xtw*' --triode 'xch.xpor.xd[34]' --triode 'xch.xpor.x[trsi]*'
+  --triode 'xch.xbias.xb*' --triode 'xch.xpor.xd[34]' --triode 'xch.xpor.x[trsic]*'
 # MOS resistors of the bias filters, held to 100 mV of overdrive
 FILTERS := --filter 'xch.xcsa.xr[npcv]' --filter 'xch.xbias.xf[12]' --filter 'xch.xbias.xg[12]'
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
