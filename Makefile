@@ -71,7 +71,7 @@ decay-corners: $(VENV_STAMP) layout
 
 # each block's shortest bench at the corners beyond the sign-off three; a miss is recorded, not stopped on
 CROSSINGS := ss_caplow ff_caphigh ss_hot ff_hot_low_vdd ff_cold
-CROSSING_BENCHES := csa_ac csa_loop shaper_loop replica_loop startup decay pulse
+CROSSING_BENCHES := csa_ac csa_loop shaper_loop replica_loop replica_loop_window startup decay pulse psrr
 crossings: $(VENV_STAMP) layout
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \

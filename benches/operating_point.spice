@@ -98,11 +98,12 @@ echo "op: vg and vgr differ by $&vg_error V; the drain aid carries $&drain_aid A
 if vg_error > $op_vg_tolerance
   echo "Error: vg and vgr differ by more than $op_vg_tolerance V at the operating point"
 end
-* 2 nA from the sense stage moves the array drain by about 10 mV from its own balance
+* The gate aid carries the sense stage's offset current: 5 nA, half its tail, would move the array drain about
+* 30 mV off its reference, over which the array's current changes by under 0.5%
 if drain_aid > 1e-3 * $i2
   echo "Error: the drain aid carries more than 0.1% of I2, so the array does not carry I2"
 end
-if gate_aid > 2e-9
-  echo "Error: the gate aid carries more than 2 nA, so the sense stage is far from its balance"
+if gate_aid > 5e-9
+  echo "Error: the gate aid carries more than 5 nA, so the sense stage is far from its balance"
 end
 .endc
