@@ -13,13 +13,15 @@ xch in out ibias vdd 0 channel
 cload out 0 2p
 
 * 0.25 fC in 5 ns
-isig in 0 pwl(0 0 2u 0 2.0005u {0.25*qscale} 2.005u {0.25*qscale} 2.0055u 0)
+isig in 0 pwl(0 0 1.2u 0 1.2005u {0.25*qscale} 1.205u {0.25*qscale} 1.2055u 0)
 
 .include channel_op.spice
 
 .control
 save v(xch.csa_out)
-tran 2n 9u 0 5n
+* 1 us of baseline before the charge, and 4.8 us after it, where a 3 us decay still crosses 22%; a 20 ns
+* step moves tau by under 0.01% against 5 ns
+tran 2n 6u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata decay.txt v(xch.csa_out)

@@ -23,74 +23,73 @@ xaid_drain aid_drain xch.xbias.ref aid_inductor
 if $?op_vg_tolerance = 0
   set op_vg_tolerance = 1e-4
 end
+* The search keeps its numbers as vectors in a plot of its own and reads each operating point from the plot that
+* op makes: a number passed through a string keeps six digits, 10 uV on the gate, over which the drain error
+* moves by 20 pA at the slow corner with 1 nA of leakage, more than 0.1% of its 5 nA I2
+setplot new
+set op_state = $curplot
 
-* bracket, from the CSA input up by 0.45 V
+* The bracket runs from the CSA input up by 0.45 V. Bisection takes it to 14 mV, then false position with the
+* Illinois step goes on until the drain aid carries under 0.1% of I2; a side's end is used only once an op has
+* measured it. The drain error is I2 less the array current, so its largest value seen stands for I2.
 op
-let tmp = v($op_nodes[1])
-set low = $&tmp
-let tmp = v($op_nodes[1]) + 0.45
-set high = $&tmp
-alter vaid_gate dc = $low
-op
-let tmp = i(vaid_drain)
-set error_low = $&tmp
-set i2 = $&tmp
-alter vaid_gate dc = $high
-op
-let tmp = i(vaid_drain)
-set error_high = $&tmp
-if $error_low <= 0
-  echo "Error: the operating point search has no bracket, $error_low A at $low V"
-end
-if $error_high >= 0
-  echo "Error: the operating point search has no bracket, $error_high A at $high V"
-end
-
-* bisection to 14 mV, then false position with the Illinois step until the drain aid carries under 0.1% of I2;
-* the drain error is I2 less the array current, so its largest value, with the array off, stands for I2
-set side = 0
-set count = 0
-while $count < 24
-  if $count < 5
-    let tmp = ($low + $high) / 2
-  else
-    let tmp = ($low * $error_high - $high * $error_low) / ($error_high - $error_low)
+set op_run = $curplot
+setplot $op_state
+let low = {$op_run}.v($op_nodes[1])
+let high = low + 0.45
+let known_low = 0
+let known_high = 0
+let error_low = 0
+let error_high = 0
+let error = 0
+let i2 = 0
+let side = 0
+let count = 0
+while count < 24
+  let gate = (low + high) / 2
+  if count >= 5
+    if known_low = 1
+      if known_high = 1
+        let gate = (low * error_high - high * error_low) / (error_high - error_low)
+      end
+    end
   end
-  set gate = $&tmp
-  alter vaid_gate dc = $gate
+  alter vaid_gate dc = gate
   op
-  let tmp = i(vaid_drain)
-  set error = $&tmp
-  if $error > $i2
-    set i2 = $error
+  set op_run = $curplot
+  setplot $op_state
+  let error = {$op_run}.i(vaid_drain)
+  if error > i2
+    let i2 = error
   end
-  if abs(i(vaid_drain)) < 1e-3 * $i2
+  if abs(error) < 1e-3 * i2
     break
   end
-  if $error > 0
-    set low = $gate
-    set error_low = $error
-    if $side = -1
-      let tmp = $error_high / 2
-      set error_high = $&tmp
+  if error > 0
+    let low = gate
+    let error_low = error
+    let known_low = 1
+    if side = -1
+      let error_high = error_high / 2
     end
-    set side = -1
+    let side = -1
   else
-    set high = $gate
-    set error_high = $error
-    if $side = 1
-      let tmp = $error_low / 2
-      set error_low = $&tmp
+    let high = gate
+    let error_high = error
+    let known_high = 1
+    if side = 1
+      let error_low = error_low / 2
     end
-    set side = 1
+    let side = 1
   end
-  let tmp = $count + 1
-  set count = $&tmp
+  let count = count + 1
 end
-echo "op: the search ends at $gate V on the array gate, where I2 exceeds the array current by $error A"
+echo "op: the search ends at $&gate V on the array gate after $&count steps, where I2 exceeds the array current by $&error A"
+* I2 leaves the search's plot as a string, since the stop below needs only its first digits
+set op_i2 = "$&i2"
 
-alter vaid_gate dc = $gate
-op
+
+setplot $op_run
 let vg_error = abs(v($op_nodes[3]) - v($op_nodes[2]))
 let drain_aid = abs(i(vaid_drain))
 let gate_aid = abs(i(vaid_gate))
@@ -100,7 +99,7 @@ if vg_error > $op_vg_tolerance
 end
 * The gate aid carries the sense stage's offset current: 5 nA, half its tail, would move the array drain about
 * 30 mV off its reference, over which the array's current changes by under 0.5%
-if drain_aid > 1e-3 * $i2
+if drain_aid > 1e-3 * $op_i2
   echo "Error: the drain aid carries more than 0.1% of I2, so the array does not carry I2"
 end
 if gate_aid > 5e-9

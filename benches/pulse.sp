@@ -25,7 +25,7 @@ isig in 0 pwl(0 0
 
 .control
 save v(out) v(xch.amp) i(vsupply) v(vdd_pad)
-tran 1n 65u 0 1n
+tran 1n 65u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata pulse.txt v(out) v(xch.amp) i(vsupply) v(vdd_pad)
