@@ -342,10 +342,14 @@ ff_hot and ss at 85 C with 1115, 1436 and 1023 MHz of op-amp GBW (shaper_loop be
 CSA bias cascodes at ss, 85 C
 -----------------------------
 
-At ss, 1.62 V and 85 C the CSA's bias cascodes XMN3 and XMN4 keep 32 and 44 mV (make margins, schematic).
-Their drains sit at vbpd, one pfet vsg of MP1 below vdd, and MP1's vsg at 85 C and ss leaves less than
-the cascode needs. Not fixed: it needs a new bias arrangement in the drawn csa_amp, and the CSA's rows
-hold at that crossing. It stays listed in signoff/pending.
+At ss, 1.62 V and 85 C the CSA's bias cascodes XMN3 and XMN4 kept 32 and 44 mV (make margins, schematic).
+Their drains sit one vsg of MP0 (of MP4 for XMN4) below vdd. MP1 8% wider, with MP0 scaled with it, left
+XMN3 at 46 mV, because MP0 runs 0.45 V of overdrive there and the width moves its vsg by only 17 mV.
+
+Fix: MP1 is 528/2 and MP0, MP3 and MP5 are 20% wider with it, so every ratio holds, and MP4 is 1.25/4.
+XMN3 and XMN4 keep 66 and 94 mV at ss, 85 C, MP1 keeps 176 mV or more, and no device of the channel is under
+50 mV at any corner or crossing (make margins, schematic). MP4 at 1.2 um made the csa_ac operating point
+at ff_hot fail to converge on the extracted block, so 1.25 um was taken.
 
 Leakage shot noise missing from the noise bench
 -----------------------------------------------
@@ -377,12 +381,122 @@ Fix: none made. No row judges it, and a faster gate filter would let the signal 
 Supply rejection
 ----------------
 
-A 10 mV supply sine reaches the output attenuated by only 13.6 to 35.3 dB (``make record-supply``). An AC
-run at tt on a copy of the channel deck showed most of it at 100 kHz on the output follower, whose drain is
-on vdd (v(out)/vdd of 0.069 against 0.016 on the shaper output). At 1 MHz the CSA output carries 0.063 of
-the supply and the shaper output 0.17; the cascode gate filter of MP2 holds the folding node to vss, so the
-ripple lands across MP1, whose drain conductance feeds the fold. That path is inferred from the AC figures
-and was not checked with a repair.
+A 10 mV supply sine reached the output attenuated by only 13.6 to 35.3 dB (``make record-supply``), and the
+psrr bench read 12.7 to 20.7 dB at 10 Hz (csa_amp and feedback_array extracted). Three paths carried it:
+vref, whose 10 uA came from one lvt pfet with its drain on the moving vraw (4.6 mV per 100 mV at tt, 20.7
+mV at ss, 1.62 V, 85 C, where that pfet had almost no room), the follower, whose drain sat on vdd, and at
+1 MHz the CSA's fold.
 
-Fix: none made. The specification sets no supply rejection; the figures stand in the datasheet.
+vref's current, attempts (a replica_bias and output_buffer deck, schematic):
 
+1. A plain cascode on the mirror, its gate from a diode: 1.12 mV per 100 mV at tt and 5.6 at ss, 85 C.
+   In the 0.3 V that vraw leaves there both devices sit where gds/ID is near 1 /V.
+2. An amplifier holding the copy's source-drain voltage against vdd: 0.80 and 8.7 mV, with the cascode
+   5 mV into triode, because the two taps moved by 29 and 12 mV per volt.
+3. An lvt cascode on the reference units: the units fell into triode (11 mV at tt).
+4. Regular-threshold reference and copies: 1.14 V of vsg at ss_cold, and the cascode 99 mV into triode.
+5. The cascode gate from one lvt diode at a PTAT current: its level moved from 0.11 to 0.19 V over the
+   corners, and the cascodes kept 45 to 48 mV.
+
+Fix: six XN0 units with a native cascode set 2.5 uA into an lvt reference with its own cascode, and four
+copies give vref's 10 uA. A small amplifier (XE1 to XE5) drives the reference cascode until the reference
+drain equals the copies' drain, so the copy is exact at any supply with only two devices in vraw's room.
+The cascode gate is a drop of the falling current across XRB plus a small PTAT step (XPVB). With the exact
+current XRR is 49 kOhm, because 50 kOhm raised vref by 27 mV at ss, 85 C and left the op-amp's XM6 39 mV of
+saturation. vref now moves 0.04 to 0.07 mV per 100 mV of supply (psrr bench, every sign-off corner).
+
+The follower, attempts: an lvt drain cascode on a diode stacked on XM0 took XPB's room (19 to 88 mV at ss,
+85 C); a native 0.5 um cascode gated by ib left XM1 only 0.3 to 0.5 V (gain 1.5% low and INL 0.39% at ss with
+cap low); a 0.5 um cascode with its drain near 1.4 V passed 1 to 2 mV per 100 mV at ff, 85 C and 1.62 V; the
+cascode gate fed from 2/1 pfets moved 7 mV per 100 mV. Fix: a native nfet_03v3_nvt cascode (two 80/0.9)
+holds XM1's drain near 1.1 V, from two diodes fed at about 1.25 uA from ib through 8/4 pfets. The baseline
+drops by 17 to 101 mV over the corners and crossings, and the 2 fC low point at ss with cap low sits 35 mV
+above the sink's saturation.
+
+The CSA's fold, attempts: MP2's cascode gate filter moved from vss to vdd entire, as a regular pfet 40/20:
+at ff and -40 C its vsg equals MP4's and the capacitor gave 4.4 pF instead of 6.6; as an lvt pfet 44/20 the
+1 MHz rejection fell to 6.4, 4.7 and 6.2 dB at tt, ff_hot and ss, 85 C (from 16.5, 17.9 and 21.0). With the
+gate on vdd the fold follows the whole ripple and M1C's output conductance injects it, where before that
+current partly cancelled MP1's; each side alone gives about -13 and -11 dB in opposite phase. Fix: the
+filter is split, an lvt nfet 35/20 to vss and an lvt pfet 9/20 to vdd, 6.6 pF in all. The CSA output alone
+near 1 MHz moves from -24 to -34 dB at tt and from -27 to -41 dB at ss, 85 C.
+
+What is left at 100 kHz and 1 MHz is the CSA's own: its output follows the supply by -16.5 to -30.6 dB at
+100 kHz, and its input-referred part is multiplied by the CSA's noise gain of about 30. The rows at those
+frequencies stay listed in signoff/pending.
+
+Operating point by Newton
+-------------------------
+
+Newton, gmin and source stepping all fail on the closed channel at most corners, and the decks fell back to
+2 ms of transient from power-on (36 s at tt, 106 s at ss_cold for one decay run). Attempts:
+
+1. Nodesets from a settled run, on every named node: Newton converges in about 1.5 s, but the basin is a
+   few millivolts wide on the CSA input and varies with the corner (the op-amp's nets at one corner, the
+   power-on cell's at another), and a second analysis after the first loses the nodesets.
+2. A DC sweep of an aid on the array gate, for continuation: 430 s for 150 points.
+3. Aids as 1e12 H inductor elements, which short only at DC: every transient stalled on its time step at
+   the first picoseconds.
+4. Twenty fixed gmin steps in place of ngspice's dynamic stepping: half the time, but the start-up deck's
+   bisection fell back to a transient at tt.
+
+Fix: benches/operating_point.spice. Aids hold the array drain on its reference and the array gate at a
+searched voltage; each aid is a 1e12 H inductor of two transconductances and a capacitor, and the search
+bisects and then takes false-position steps until the drain aid carries under 0.1% of I2. The same aided
+operating point serves every later analysis. Tau, gain, ENC and the loop margins read within 0.3% and
+0.3 degrees of the transient fallback's figures (single-bench runs at tt, ss_cold and ff_hot).
+
+In the sign-off run on 7415a0b ten of the eighty mismatch samples at ss_cold and 1 nA gave no value: the
+search kept the gate as a string of six digits, 10 uV, over which the drain error moves by about 20 pA, more
+than 0.1% of the 5 nA I2, so the last steps alternated between two gates. Fix: the search keeps its
+numbers as vectors in a plot of its own. Four of the eighty still end without the drain aid under 0.1% of
+I2 after 24 steps (signoff sim of the decay bench on 0339f3d): separate ops at nearby gates land on
+solutions that differ by about a nanoampere of drain error, depending on the path their gmin stepping
+takes. Not fixed; the mismatch row is listed in signoff/pending. A DC sweep of the gate aid, whose points
+start from the one before, needed gmin stepping at most of its points in ngspice's hsa mode and was slower
+than the separate ops.
+
+Replica loop inside the power-on window
+---------------------------------------
+
+With the window held open the drain loop read -6.1 / -9.6 degrees at ff_hot and had no settled operating
+point at tt and ss_cold (replica_loop_window bench): the 50 nA tail boost raised the loop's crossover and the
+gate-filter bypass hung vg's 12 pF on vgr. A resistor in series with the bypass (res_high_po of 160, 400 and
+800 um) gave 3.1, 14.1 and 26.1 degrees, because the 12 pF is hidden only above 20 to 80 kHz, while the
+boosted loop crosses near 40 kHz.
+
+Fix: the boost and the bypass are gone. Inside the window a buffer (XBA, XBB, an lvt mirror and 0.2 uA from
+ibias) drives vg from vgr, so vgr carries only a gate. Its regular-threshold mirror first left XBA 0.11 V at
+ss_cold and about 3 mV of offset. The window-state loop reads 65 degrees or more at every corner and
+crossing, the normal state 68 degrees or more.
+
+Window length
+-------------
+
+The window lasted 200 to 620 us (PTAT timer current, MIM timer, threshold a fraction of vdd). Fix: a PTAT
+current into a resistor sets the threshold and a PTAT current charges a 9 pF pfet accumulation capacitor, so
+the window goes as R C and follows neither temperature nor supply; the MIM's 15% would have brought the
+spread close to the factor of 2 that 200 to 400 us allows. An lvt comparator pair squeezed its drains at
+-40 C (836 us at ff_cold against 355 us at ss, 85 C); the pair has a regular threshold. The window reads 217
+to 353 us at every corner and crossing (startup bench).
+
+CSA swing at start-up
+---------------------
+
+The CSA output swings by up to 139 mV after it first comes within 20 mV of its final value (tt, startup
+bench), 42 mV at ff_hot and 18 mV at ss_cold. The CSA leaves the rail only when its own bias is up, about
+25 us after the ramp, and by then M2, with vg still high, has pulled the input 0.25 V past its operating
+point; the output rings through the band as it comes down. Attempts on the gate buffer's tail: 0.2 uA (125
+mV at tt), 55 nA (36 mV at tt, but 63 degrees in the window at ff_hot and 4.5 mV of buffer offset) and 0.11
+uA (61 mV). Not fixed: it needs vg within about 50 mV of its final value before the CSA is biased. The row
+stays listed in signoff/pending.
+
+Sigma of tau, fourth attempt
+----------------------------
+
+XH5 of the I2 reference, a 0.5/2 lvt device, carries about 14% of the reference. As one 4/16 to 8/16
+device with more area its current no longer tracks the 1/2 units of its mirror: tau moved by -2 to -6% and
+the spread between ss_cold and ff_hot grew from 1.29 to 1.38 (decay bench, csa_amp and feedback_array
+extracted). As four stacks of eight 1/2 units (32 um2) the sigma of tau at ss_cold fell from 4.3 to 3.7% at
+0 nA (39 of 40 samples), but tau at ff_hot fell to 0.769 us, so I2's temperature shaping would have to be
+redone. Not kept; the row stays listed with its four attempts.
