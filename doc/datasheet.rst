@@ -16,8 +16,9 @@ so no logic bench, digital flow or logic fault applies to it.
 
 csa_amp and feedback_array are simulated from their capacitance extraction (Magic) and the other blocks
 from the schematic with junction areas and estimated wire loads. Each figure names the run that made it.
-"Sign-off run" is one whole ``signoff run signoff/gisanode.toml`` on revision b64fd99 (2026-12-24), run by
-``.ci/run`` on a clean clone with an empty home folder. "Margins run" is ``make margins`` (schematic of
+"Sign-off run" is one whole ``signoff run signoff/gisanode.toml`` on revision 7415a0b (2026-12-24), run in
+the working folder; where a figure comes from the earlier sign-off run on b64fd99 it says so. "Margins
+run" is ``make margins`` (schematic of
 every block), and the records in doc/results name their own runs.
 
 Ports
@@ -54,7 +55,7 @@ Operating conditions
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot
 (ff, 1.98 V, 85 C, resistors and capacitors low). The detector is 0.8 pF with 0 or 1 nA of leakage, and
-the output drives 2 pF. The channel takes 3.11 mW at tt, 1.73 mA from 1.8 V (sign-off run).
+the output drives 2 pF. The channel takes 3.16 mW at tt, 1.75 mA from 1.8 V (sign-off run).
 
 Performance
 -----------
@@ -67,19 +68,25 @@ project's own row beside the mismatch row.
 
 Start-up is judged from the end of a 10 us ramp of supply and bias together, and by the project's own
 row from the end of a 1 ms ramp, until the CSA output, vg, vgr, vc1, the CSA's other bias lines, vref,
-the pedestal line and the output stay within 2 mV of the corner's operating point. It takes 414, 724 and
-304 us at tt, ss_cold and ff_hot after the 10 us ramp and 4, 373 and 132 us after the 1 ms ramp. The
-power-on window closes 341, 617 and 200 us after the 10 us ramp, and the channel settles some 50 to 110 us
-after it. At the crossings the longest start-up is 492 us (``make crossings``).
+the pedestal line and the output stay within 2 mV of the corner's operating point. It takes 285, 356 and
+244 us at tt, ss_cold and ff_hot after the 10 us ramp and 105, 14 and 28 us after the 1 ms ramp. The
+power-on window closes 282, 353 and 227 us after the 10 us ramp (sign-off run). After the CSA output
+first comes within 20 mV of its final value it still swings by 139, 17.9 and 42 mV, against the
+project's 20 mV (listed in signoff/pending). The crossings were not run on this revision.
 
-The sigma of tau reads 4.3 and 4.5% at ss_cold against the project's 3.5%, while 40 and 39 of the 40
-mismatch samples stay within 25% of 1 us (one reads 1.27 us at 1 nA). The 100 e- stretch row is missed.
-Both are listed in signoff/pending, as is the planted fault pole_zero_short, which the undershoot row does
-not catch.
+The sigma of tau reads 4.3% at 0 and at 1 nA at ss_cold against the project's 3.5%, over the 39 and 37
+samples whose operating point search ended (``signoff sim`` of the decay bench on 0339f3d); all of them
+stay within 25% of 1 us, but the mismatch row reads "not measured" because 4 of its 80 samples are void.
+The 100 e- stretch row is missed. Supply rejection from vdd to out reads 49.3, 41.8 and 26.4 dB at 10 Hz,
+100 kHz and 1 MHz at tt, 47.6, 30.2 and 20.2 dB at ss_cold and 46.3, 34.7 and 29.0 dB at ff_hot; vref
+moves 0.04 to 0.07 mV per 100 mV of supply (psrr bench, sign-off run). The rows at 100 kHz and 1 MHz are
+missed. All are listed in signoff/pending, as is the planted fault pole_zero_short, which the undershoot
+row does not catch.
 
-The shaper op-amp's GBW is 1246 MHz at tt, 1074 MHz at ss_cold and 1344 MHz at ff_hot (model bench,
-10 times the frequency where its open-loop gain in the channel falls through 10). The replica loop is
-broken at the sense output; broken at vg it reads 107 to 138 degrees (sign-off run).
+The shaper op-amp's GBW was 1246 MHz at tt, 1074 MHz at ss_cold and 1344 MHz at ff_hot (sign-off run on
+b64fd99, model bench, 10 times the frequency where its open-loop gain in the channel falls through 10).
+The replica loop is broken at the sense output; broken at vg it read 107 to 138 degrees (sign-off run on
+b64fd99).
 
 .. image:: img/pulse_corners.png
 
@@ -345,7 +352,8 @@ Blocks
      - bridged-T (RT 242 kOhm twice, C2 75 fF, C3 150 fF) and Ro Co (39.5 kOhm, 1.0 pF)
      - none
    * - output_buffer
-     - nfet_01v8_lvt follower, 160/0.15, with an NMOS sink
+     - nfet_01v8_lvt follower, 160/0.15, with an NMOS sink; its drain held near 1.1 V by a native
+       nfet_03v3_nvt cascode (two 80/0.9) with its own bias
      - 0.15 mA
 
 Design notes
@@ -364,8 +372,12 @@ load vg with about 0.3 pF that couples to the CSA output, and the capacitor keep
 signal, which would change M3's standing current.
 
 vref is the gate voltage of one finger of the output follower, at the follower's current density and
-body bias, on top of a PTAT drop across 50 kOhm of res_high_po. The output therefore rests near that
-drop, and the follower's sink keeps at least 0.15 V at 2 fC at every corner.
+body bias, on top of a PTAT drop across XRR, 48.3 kOhm of res_high_po. Its 10 uA comes from a cascoded
+mirror whose reference drain an error amplifier (XE1 to XE5) holds on the copies' drain, so the current
+does not follow the supply; vref moves 0.04 to 0.07 mV per 100 mV of supply (psrr bench, sign-off run).
+The output rests near the PTAT drop. The sink's margin at 2 fC was 0.15 V or more at every corner before
+the follower's cascode; with it the 2 fC low point at ss with cap low sits 35 mV above the sink's
+saturation (design deck, schematic; doc/failures.rst, Supply rejection).
 
 The array drains are held 140 mV (PTAT) above the CSA output, which keeps the units saturated at every
 corner whatever their threshold. An nfet_01v8 differential pair compares the array drain with a step
@@ -384,16 +396,20 @@ recorded attempts behind these values.
 
 The CSA has a second rest state with its output at the rail, M2 saturated and the array off. Start-up is
 therefore helped, but only inside a power-on window that power_on opens when the supply comes up or
-falls below about 1.2 V, and closes 200 to 620 us after a 10 us ramp (ff_hot to ss_cold, start-up
-bench). Inside the window XK1 senses the CSA output within a threshold of vdd and XK3 lifts vgr, a clamp
-holds vgr within an lvt Vgs of the CSA output, the gate filter and the vref filter are bypassed, and the
-sense stage's tail is raised by about 50 nA. Outside it the kick is held off, the clamp and the tail boost
-are open, and the largest sink on vgr that a drain error can draw is the sense tail, half of I2, so an
+falls below about 1.2 V, and closes 227 to 353 us after a 10 us ramp (ff_hot to ss_cold, sign-off run):
+a PTAT current into a resistor sets its threshold and a PTAT current charges a pfet accumulation
+capacitor, so the window goes as R C. Inside the window XK1 senses the CSA output within a threshold of
+vdd and XK3 lifts vgr, a clamp holds vgr within an lvt Vgs of the CSA output, the vref filter is bypassed,
+and a buffer drives vg from vgr, so vgr carries only a gate and the replica loop keeps 65 degrees or more
+(replica_loop_window bench). Outside it the kick is held off, the clamp and the buffer are off, and the largest sink on vgr that a drain error can draw is the sense tail, half of I2, so an
 overload cannot drag vd down through Cc and restart the channel.
 
-The operating point of the closed loops is hard for ngspice's Newton iterations at -40 C, so the decks
-fall back to 2 ms of transient from power-on and void a run in which vg and vgr differ by more than
-0.1 mV after it.
+Newton fails on the closed channel, so every deck finds its operating point with two aids
+(benches/operating_point.spice): 1e12 H inductors, each two transconductances and a capacitor, that tie the
+array drain to its reference and the array gate to a source which a bisection and false-position search
+sets until the drain aid carries under 0.1% of I2. A run is void where the search ends short of that,
+where vg and vgr differ by more than 0.1 mV or where the gate aid carries more than 5 nA; no run falls
+back to a transient.
 
 Every device carries junction areas and perimeters. The drawn blocks bring their own extracted
 capacitance. The channel netlist keeps estimated wire loads for the routes between blocks that are not

@@ -311,3 +311,68 @@ records named, or from ``make margins`` (schematic).
        error-driven sink on vgr is the sense tail, 0.49 to 0.50 of I2 (make margins).
      - ``make record-overload`` (5, 20 and 50 fC, doc/results/overload.txt), ``make record-brownout``,
        the replica_stability row.
+
+
+Fourth round: supply rejection, the start-up aids, run time
+-----------------------------------------------------------
+
+The plan for supply rejection, the window state and the run time was reviewed by one reviewer who had no
+part in it and read the specification, the plan and the netlists of revision f8efec1 (K1 to K3). The
+figures before come from that review's decks and from the psrr bench's first runs; the figures after come
+from the sign-off run on 7415a0b (csa_amp and feedback_array extracted, the other blocks schematic) unless
+another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - vref's 10 uA came from one lvt pfet whose drain swung with vdd: vref moved 4.6 mV per 100 mV of
+       supply at tt and 20.7 mV at ss, 1.62 V, 85 C (schematic), and the op-amp output follows vref.
+     - serious
+     - A cascoded mirror with an error amplifier that holds the reference drain on the copies' drain
+       (doc/failures.rst, Supply rejection): vref moves 0.054, 0.071 and 0.038 mV per 100 mV at tt,
+       ss_cold and ff_hot (psrr bench).
+     - The project's psrr_vref row at every corner; ``make crossings`` runs the psrr bench at the crossings
+       (not run on this revision).
+   * - K2
+     - A vref line shared by a row of channels carries each op-amp's input kick to its neighbours.
+     - serious
+     - Belongs to the row of channels, which is not built: each channel will make its own vref.
+     - The row's crosstalk row with a 2 fC and an overload aggressor, once the row is built; until then
+       nothing covers it.
+   * - K3
+     - Inside the power-on window the tail boost and the gate-filter bypass made the replica loop unstable:
+       -6.1 and -9.6 degrees at ff_hot and no settled operating point at tt and ss_cold
+       (replica_loop_window bench).
+     - serious
+     - The boost and the bypass are gone; inside the window a buffer drives vg from vgr. The window-state
+       loop reads 65.1 degrees or more, the normal state 68.1 or more. The CSA output still swings by up
+       to 139 mV at tt after it first comes within 20 mV of its final value (listed in signoff/pending).
+     - The project's replica_stability_window, csa_swing, startup_fast, window and startup_slow_ramp rows
+       at every corner.
+   * - Supply paths
+     - vdd to out read 20.1, 23.2 and 16.5 dB of rejection at 10 Hz, 100 kHz and 1 MHz at tt: the
+       follower's drain on vdd, vref, and at 1 MHz the CSA's fold.
+     - serious
+     - The follower's drain held by a native cascode, vref as K1, and the CSA's cascode gate filter split
+       between vss and vdd (an lvt nfet 35/20 to vss and an lvt pfet 9/20 to vdd, not the whole filter to
+       vdd, which cost 10 dB at 1 MHz). Now 49.3, 41.8 and 26.4 dB at tt; 47.6, 30.2 and 20.3 dB at
+       ss_cold; 46.3, 34.7 and 29.0 dB at ff_hot. The rows at 100 kHz and 1 MHz are missed at ss_cold and
+       ff_hot by the CSA's own rejection and are listed in signoff/pending.
+     - The project's psrr_low, psrr_mid and psrr_high rows at every corner. ``make record-supply`` was not
+       run again on this revision.
+   * - Run time
+     - Every bench fell back to 2 ms of transient from power-on for its operating point; ``.ci/run`` took
+       32 minutes on f8efec1.
+     - minor
+     - An aided operating point searched by separate ops (benches/operating_point.spice), no transient
+       fallback: a decay run at tt takes about 70 s, and the 82 decay runs at ss_cold 12 minutes on 8
+       cores (signoff sim on 0339f3d). The models configuration's whole run took 44 minutes on 7415a0b;
+       the pulse and decay benches' steps were shortened after it.
+     - The time of ``.ci/run``, listed in signoff/pending while it exceeds 25 minutes.

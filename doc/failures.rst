@@ -450,9 +450,12 @@ In the sign-off run on 7415a0b ten of the eighty mismatch samples at ss_cold and
 search kept the gate as a string of six digits, 10 uV, over which the drain error moves by about 20 pA, more
 than 0.1% of the 5 nA I2, so the last steps alternated between two gates. Fix: the search keeps its
 numbers as vectors in a plot of its own. Four of the eighty still end without the drain aid under 0.1% of
-I2 after 24 steps (signoff sim of the decay bench on 0339f3d): separate ops at nearby gates land on
-solutions that differ by about a nanoampere of drain error, depending on the path their gmin stepping
-takes. Not fixed; the mismatch row is listed in signoff/pending. A DC sweep of the gate aid, whose points
+I2 after 24 steps (signoff sim of the decay bench on 0339f3d), and so does feedback_array's decay run at
+ss_cold and 0 nA (``.ci/run`` on a clean clone of 670f42c). A trace of that run's search shows why: at
+the same gate voltage, 0.998896 V, separate ops land on two solutions, one with the drain error at +2.43
+nA and one at -14.5 nA, depending on the path of their gmin stepping, so the error has no zero that false
+position can reach. Which part of the channel holds the second state was not found. Not fixed; the rows
+are listed in signoff/pending. A DC sweep of the gate aid, whose points
 start from the one before, needed gmin stepping at most of its points in ngspice's hsa mode and was slower
 than the separate ops.
 

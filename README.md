@@ -18,43 +18,54 @@ input. Every block is a hand-written SPICE subcircuit on the kit's devices.
 
 ## Results
 
-The figures come from one whole run of `signoff run signoff/gisanode.toml` in `.ci/run` on a clean clone
-of revision b64fd99 (2026-12-24). csa_amp and feedback_array are simulated from their extracted layout
-(capacitance only), the other blocks from the schematic with junction areas and estimated wire loads.
-Where two values are given they are at 0 and 1 nA of leakage.
+The figures come from one whole run of `signoff run signoff/gisanode.toml` on revision 7415a0b
+(2026-12-24, the working folder, not a clean clone), except the two mismatch rows, which come from
+`signoff sim signoff/gisanode.toml decay --corner ss_cold` on 0339f3d. csa_amp and feedback_array are
+simulated from their extracted layout (capacitance only), the other blocks from the schematic with
+junction areas and estimated wire loads. Where two values are given they are at 0 and 1 nA of leakage.
+Revision 0339f3d moved the pulse bench's step from 1 to 2 ns, which moves the gain at tt by 0.03%
+(single-bench run); the table keeps the 7415a0b figures.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ENC, 1 nA (e- rms) | at most 150 (stretch 100) | 123.8 | 117.7 | 129.5 |
-| decay constant (us) | 0.8 to 1.2 | 0.95 / 1.00 | 1.08 / 1.12 | 0.83 / 0.89 |
-| mismatch yield of tau at ss_cold | at least 0.95 | | 1.0 / 0.975 | |
-| sigma of tau at ss_cold (%) | at most 3.5 (project row) | | 4.3 / 4.5 | |
-| gain (mV/fC) | 80 to 120 | 95.4 / 95.0 | 86.1 / 85.9 | 101.6 / 101.0 |
-| INL (% of full scale) | at most 1 | 0.13 / 0.07 | 0.09 / 0.07 | 0.22 / 0.11 |
-| undershoot (% of peak) | at most 2 | 0.27 / 0.28 | 0.36 / 0.40 | 0.22 / 0.21 |
-| power (mW) | at most 4 at tt | 3.11 | | |
-| peaking time (ns) | 45 to 55 at tt, 30 to 80 | 51.4 / 51.4 | 61.2 / 61.2 | 43.1 / 43.1 |
-| CSA open-loop gain (dB) | at least 70 | 79.2 | 78.9 | 77.3 |
-| CSA loop phase margin (deg) | at least 60 | 95.2 | 99.2 | 92.7 |
-| shaper loop phase margin (deg) | at least 60 | 83.2 | 91.4 | 78.7 |
-| replica loop phase margin (deg) | at least 60 | 70.7 / 69.3 | 71.0 / 69.1 | 69.7 / 68.6 |
-| start-up settling after a 10 us ramp (us) | at most 1000 | 414 | 724 | 304 |
-| start-up settling after a 1 ms ramp (us) | at most 1000 (project row) | 4 | 373 | 132 |
-| model against transistors, 1 fC peak (%) | at most 5 | 0.20 | 0.10 | 0.30 |
+| ENC, 1 nA (e- rms) | at most 150 (stretch 100) | 124.2 | 118.1 | 130.0 |
+| decay constant (us) | 0.8 to 1.2 | 0.95 / 1.00 | 1.08 / 1.12 | 0.84 / 0.89 |
+| mismatch yield of tau at ss_cold | at least 0.95 | | not measured: 39 of 39 / 37 of 37 within, 4 of 80 samples void | |
+| sigma of tau at ss_cold (%) | at most 3.5 (project row) | | 4.3 / 4.3 (39 and 37 samples) | |
+| gain (mV/fC) | 80 to 120 | 94.9 / 94.5 | 85.7 / 85.5 | 101.4 / 100.8 |
+| INL (% of full scale) | at most 1 | 0.13 / 0.07 | 0.09 / 0.07 | 0.23 / 0.12 |
+| undershoot (% of peak) | at most 2 | 0.27 / 0.27 | 0.36 / 0.39 | 0.21 / 0.21 |
+| power (mW) | at most 4 at tt | 3.16 | | |
+| peaking time (ns) | 45 to 55 at tt, 30 to 80 | 51.4 / 51.5 | 61.2 / 61.3 | 43.1 / 43.2 |
+| CSA open-loop gain (dB) | at least 70 | 79.2 | 78.7 | 77.4 |
+| CSA loop phase margin (deg) | at least 60 | 94.9 | 98.7 | 92.4 |
+| shaper loop phase margin (deg) | at least 60 | 83.3 | 91.4 | 78.8 |
+| replica loop phase margin (deg) | at least 60 | 70.4 / 69.0 | 70.7 / 68.8 | 69.2 / 68.1 |
+| replica loop margin in the power-on window (deg) | at least 60 (project row) | 67.7 / 69.3 | 69.6 / 71.5 | 65.1 / 66.6 |
+| start-up settling after a 10 us ramp (us) | at most 1000, and 500 (project row) | 285 | 356 | 244 |
+| start-up settling after a 1 ms ramp (us) | at most 500 (project row) | 105 | 14 | 28 |
+| power-on window (us) | 200 to 400 (project row) | 282 | 353 | 227 |
+| CSA swing after it first comes within 20 mV (mV) | at most 20 (project row) | 139 | 17.9 | 42.4 |
+| vdd to out, 10 Hz / 100 kHz / 1 MHz (dB) | at least 40 / 40 / 30 (project rows) | 49.3 / 41.8 / 26.4 | 47.6 / 30.2 / 20.2 | 46.3 / 34.7 / 29.0 |
+| vref per 100 mV of vdd (mV) | at most 0.3 (project row) | 0.054 | 0.071 | 0.039 |
+| model against transistors, 1 fC peak (%) | at most 5 | 0.37 | 0.21 | 0.53 |
 
-Every row of the specification is met at every corner. The start-up time counts from the end of the
-supply and bias ramp, and every filtered bias node is among the nodes that must settle within 2 mV. The
-sigma of tau is missed, and signoff/pending lists it with its three recorded attempts, together with the
-stretch row, the planted fault that no row catches, and two CSA bias cascodes under 50 mV of saturation at
-ss, 1.62 V and 85 C (`make margins`). The crossing corners, ff at -40 C and 1.98 V among them, meet every
-row that the specification judges at every corner (`make crossings`, doc/results/crossings.txt), the
-decay constant only just, with 0.801 us at ss with cap low. The analog configurations of csa_amp and
-feedback_array pass whole (DRC, LVS, extraction and their row). The planted faults are three: M3 a quarter
-short (not caught, listed), C2 of two units (caught by the gain row) and, in feedback_array's layout, the
-pole-zero gates strapped to vgr (caught by LVS). `.ci/run` took 37 minutes on 8 cores for the three
-configurations side by side, above the 30 minutes aimed at: the models configuration's benches take 25
-minutes and its two fault runs 11. doc/datasheet.rst gives the ports, the table of every row at every corner,
-the curves, the recovery records, the model's parameters and the design notes.
+Every row of the specification is met at every corner except the mismatch yield of tau, which reads "not
+measured" because the operating point search of 4 of its 80 samples ends void; the 76 samples that ran
+are all within 25% of 1 us. signoff/pending lists it, the sigma of tau, the supply rejection at 100 kHz
+and 1 MHz, the CSA swing at start-up, the planted fault that no row catches and the run time, each with
+its figures and recorded attempts. `make margins` shows no device under 50 mV of saturation at any corner
+or crossing (doc/results/margins_*.txt, schematic). The crossing corners were last run whole
+(`make crossings`, doc/results/crossings.txt) before this revision's supply and window changes; that
+record is not of this revision. csa_amp's analog configuration passes whole (DRC, LVS, extraction and its
+row); feedback_array's passes DRC, LVS and extraction, but its decay run at ss_cold and 0 nA is void
+(listed in signoff/pending). The planted faults are three: M3 a quarter short (not caught, listed),
+C2 of two units (caught by the gain row) and, in feedback_array's layout, the pole-zero gates strapped to
+vgr (caught by LVS). The models configuration's whole run took 44 minutes on 8 cores on 7415a0b. The
+time of `.ci/run` was not measured on this revision: its run on a clean clone of 670f42c was stopped
+after feedback_array's configuration failed on the void decay run. doc/datasheet.rst gives the
+ports, the table of every row at every corner, the curves, the recovery records, the model's parameters
+and the design notes.
 
 ## Use
 
