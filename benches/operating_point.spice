@@ -9,10 +9,11 @@
 * on its own time step. The deck names its CSA input, array gate and filtered gate in op_nodes, in a control
 * block before this file.
 .subckt aid_inductor a b
-* 1e12 H: C / g^2 with g = 1 nS and C = 1 uF
-gport a b x 0 1e-9
-gback x 0 a b -1e-9
-cstore x 0 1u
+* 1e12 H: C / g^2 with g = 1 uS and C = 1 F. At 1 nS and 1 uF the gmin that ngspice hangs on x turned the
+* short into about 1 MOhm per nA, and the op could settle with vgr 1.2 V off the aid and the CSA at its rail
+gport a b x 0 1e-6
+gback x 0 a b -1e-6
+cstore x 0 1
 .ends
 
 vaid_gate aid_gate 0 dc 1

@@ -454,8 +454,13 @@ I2 after 24 steps (signoff sim of the decay bench on 0339f3d), and so does feedb
 ss_cold and 0 nA (``.ci/run`` on a clean clone of 670f42c). A trace of that run's search shows why: at
 the same gate voltage, 0.998896 V, separate ops land on two solutions, one with the drain error at +2.43
 nA and one at -14.5 nA, depending on the path of their gmin stepping, so the error has no zero that false
-position can reach. Which part of the channel holds the second state was not found. Not fixed; the rows
-are listed in signoff/pending. A DC sweep of the gate aid, whose points
+position can reach. The two solutions' node voltages show the cause: in the first the gate aid held
+1.17 V between its ends, vgr sat at -0.17 V and the CSA output at its rail. The aid's gyrator of 1 nS
+with 1 uF keeps the gmin that ngspice hangs on its inner node, so its short was about 1 MOhm per
+nanoampere, and gmin stepping could end in the CSA's second rest state. Fix: the gyrator is 1 uS with 1 F,
+the same 1e12 H, whose short holds to a microvolt. The three void runs tried again (feedback_array's at
+ss_cold and 0 nA, mismatch samples 37 at 0 nA and 22 at 1 nA) end their search in 7 steps and read
+1.074, 1.156 and 1.204 us (copies of their decks, not a whole run). A DC sweep of the gate aid, whose points
 start from the one before, needed gmin stepping at most of its points in ngspice's hsa mode and was slower
 than the separate ops.
 
