@@ -59,9 +59,8 @@ and 1 MHz, the CSA swing at start-up, the planted fault that no row catches and 
 its figures and recorded attempts. `make margins` shows no device under 50 mV of saturation at any corner
 or crossing (doc/results/margins_*.txt, schematic). The crossing corners were last run whole
 (`make crossings`, doc/results/crossings.txt) before this revision's supply and window changes; that
-record is not of this revision. csa_amp's analog configuration passes whole (DRC, LVS, extraction and its
-row); feedback_array's passed DRC, LVS and extraction on 670f42c, and its decay run at ss_cold and 0 nA,
-void there, reads 1.074 us with the stiff aid (a copy of its deck). The planted faults are three: M3 a quarter short (not caught, listed),
+record is not of this revision. The analog configurations of csa_amp and feedback_array pass whole (DRC, LVS,
+extraction and their row: SIGNOFF PASS in `.ci/run` on a clean clone of 7bc6cf1). The planted faults are three: M3 a quarter short (not caught, listed),
 C2 of two units (caught by the gain row) and, in feedback_array's layout, the pole-zero gates strapped to
 vgr (caught by LVS). The models configuration's whole run took 44 minutes on 8 cores on 7415a0b. The
 time of `.ci/run` was not measured on this revision: its run on a clean clone of 670f42c was stopped
