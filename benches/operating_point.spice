@@ -16,6 +16,12 @@ gback x 0 a b -1e-6
 cstore x 0 1
 .ends
 
+* KLU solves the channel's matrix in about 60% of Sparse's time, to the same figures. A gmin factor of 3
+* rather than 10: at one slow and cold mismatch sample with 1 nA, a step of the search 28 mV below the balance
+* failed in gmin and in source stepping and fell back to ngspice's transient op, whose answer holds the aids
+* open; with KLU alone one more sample failed so. Finer gmin steps end both in dynamic gmin stepping
+.option klu gminfactor=3
+
 vaid_gate aid_gate 0 dc 1
 vaid_drain xch.vd aid_drain dc 0
 xaid_drain aid_drain xch.xbias.ref aid_inductor

@@ -18,7 +18,7 @@ from gisanode.errors import MeasureError  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CHARGES = [0.25, 0.5, 1, 1.5, 2]
-FIRST, SPACING = 5e-6, 12e-6
+FIRST, SPACING = 5e-6, 8e-6
 SOURCE_NOTE = "core extracted"
 
 

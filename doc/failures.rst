@@ -464,6 +464,19 @@ ss_cold and 0 nA, mismatch samples 37 at 0 nA and 22 at 1 nA) end their search i
 start from the one before, needed gmin stepping at most of its points in ngspice's hsa mode and was slower
 than the separate ops.
 
+In ``.ci/run`` on d724d92 the search of mismatch sample 38 at ss_cold and 1 nA ended at the balance, but one
+of its steps, 28 mV below it, failed in gmin and in source stepping and fell back to ngspice's transient op,
+so the run was void. The fallback's answer holds the 1e12 H aids open, and that step read a drain error of
+2.09 nA where Newton reads 8.61 nA. Attempts, on copies of that run's deck: 500 Newton iterations rather
+than 100 (``itl1``) end that step by gmin stepping, but the gisanode configuration's sign-off run then took
+2009 s (test decks ran beside it for part of it) against 1655 s for its spec and faults in that
+``.ci/run``, since every op spends the 500 in its first, failing Newton run; KLU in place of Sparse
+1.3 runs each deck in about 60% of the time to the same figures (tau 1.10161 and 1.00204 us both ways at
+ss_cold and tt), but with KLU alone the same step and a step of sample 3 at 0 nA fell back. Fix: KLU with a
+gmin factor of 3 rather than 10 (``.option klu gminfactor=3`` in benches/operating_point.spice). Eight
+decay decks run side by side (samples 38, 6 and 22 at 1 nA, 3 and 37 at 0 nA, and tt, ss_cold and ff_hot)
+all end their search by Newton, in 34 s for the eight against 38 s with KLU alone.
+
 Replica loop inside the power-on window
 ---------------------------------------
 
