@@ -25,6 +25,8 @@ fshot in 0 vshot 1
 isig in 0 dc 0 ac 1 pwl(0 0 2u 0 2.0005u {qscale} 2.005u {qscale} 2.0055u 0)
 
 .include channel_op.spice
+* ngspice's noise analysis runs on Sparse 1.3 only
+.option sparse
 
 .control
 noise v(out) isig dec 40 10 1g

@@ -29,6 +29,8 @@ isig in 0 dc 0 ac 1 pwl(0 0 2u 0 2.0005u {0.25*qscale} 2.005u {0.25*qscale} 2.00
 ishp 0 sum dc 0 ac 1 pwl(0 0 2u 0 2.0005u {20*qscale} 2.005u {20*qscale} 2.0055u 0)
 
 .include ../probe_op.spice
+* ngspice's noise analysis runs on Sparse 1.3 only
+.option sparse
 
 .control
 set wr_singlescale
