@@ -373,6 +373,9 @@ another run is named.
      - minor
      - An aided operating point searched by separate ops (benches/operating_point.spice), no transient
        fallback: a decay run at tt takes about 70 s, and the 82 decay runs at ss_cold 12 minutes on 8
-       cores (signoff sim on 0339f3d). The models configuration's whole run took 44 minutes on 7415a0b;
-       the pulse and decay benches' steps were shortened after it.
-     - The time of ``.ci/run``, listed in signoff/pending while it exceeds 25 minutes.
+       cores (signoff sim on 0339f3d). The models configuration's whole run took 44 minutes on 7415a0b.
+       Since then the pulse and decay benches are shorter, and the decks solve with KLU and a gmin factor
+       of 3, which also ended the one search step that had fallen back to a transient: ``.ci/run`` took
+       20.9 minutes on a clean clone of 1636836, the gisanode configuration 903 s for its rows and 284 s
+       for its faults.
+     - ``.ci/run`` on a clean clone of 1636836 with an empty HOME (exit 0, 20.9 minutes).

@@ -476,6 +476,10 @@ ss_cold and tt), but with KLU alone the same step and a step of sample 3 at 0 nA
 gmin factor of 3 rather than 10 (``.option klu gminfactor=3`` in benches/operating_point.spice). Eight
 decay decks run side by side (samples 38, 6 and 22 at 1 nA, 3 and 37 at 0 nA, and tt, ss_cold and ff_hot)
 all end their search by Newton, in 34 s for the eight against 38 s with KLU alone.
+In the next ``.ci/run`` (clean clone of 41e1a91) every noise run stopped at once: ngspice's noise
+analysis does not run with KLU. Fix: the noise bench and the model bench's block deck select Sparse 1.3
+after the operating point file. The run on 1636836 then ended with exit 0 in 20.9 minutes, ENC at tt
+124.17 e- as before.
 
 Replica loop inside the power-on window
 ---------------------------------------

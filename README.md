@@ -18,54 +18,48 @@ input. Every block is a hand-written SPICE subcircuit on the kit's devices.
 
 ## Results
 
-The figures come from one whole run of `signoff run signoff/gisanode.toml` on revision 7415a0b
-(2026-12-24, the working folder, not a clean clone), except the two mismatch rows, which come from
-`signoff sim signoff/gisanode.toml decay --corner ss_cold` on 0339f3d. csa_amp and feedback_array are
-simulated from their extracted layout (capacitance only), the other blocks from the schematic with
-junction areas and estimated wire loads. Where two values are given they are at 0 and 1 nA of leakage.
-Revision 0339f3d moved the pulse bench's step from 1 to 2 ns, which moves the gain at tt by 0.03%
-(single-bench run); the table keeps the 7415a0b figures.
+The figures come from the gisanode configuration's run in `.ci/run` on a clean clone of revision 1636836
+with an empty HOME (2026-12-24, 8 cores). csa_amp and feedback_array are simulated from their extracted
+layout (capacitance only), the other blocks from the schematic with junction areas and estimated wire
+loads. Where two values are given they are at 0 and 1 nA of leakage.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | ENC, 1 nA (e- rms) | at most 150 (stretch 100) | 124.2 | 118.1 | 130.0 |
 | decay constant (us) | 0.8 to 1.2 | 0.95 / 1.00 | 1.08 / 1.12 | 0.84 / 0.89 |
-| mismatch yield of tau at ss_cold | at least 0.95 | | 39 of 39 / 37 of 37 within (4 of 80 samples void, before 7bc6cf1) | |
-| sigma of tau at ss_cold (%) | at most 3.5 (project row) | | 4.3 / 4.3 (39 and 37 samples) | |
-| gain (mV/fC) | 80 to 120 | 94.9 / 94.5 | 85.7 / 85.5 | 101.4 / 100.8 |
-| INL (% of full scale) | at most 1 | 0.13 / 0.07 | 0.09 / 0.07 | 0.23 / 0.12 |
-| undershoot (% of peak) | at most 2 | 0.27 / 0.27 | 0.36 / 0.39 | 0.21 / 0.21 |
+| mismatch yield of tau at ss_cold | at least 0.95 | | 40 of 40 / 40 of 40 within | |
+| sigma of tau at ss_cold (%) | at most 3.5 (project row) | | 4.37 / 4.59 (40 samples each) | |
+| gain (mV/fC) | 80 to 120 | 95.0 / 94.5 | 85.7 / 85.5 | 101.5 / 100.8 |
+| INL (% of full scale) | at most 1 | 0.13 / 0.07 | 0.10 / 0.08 | 0.22 / 0.12 |
+| undershoot (% of peak) | at most 2 | 0.27 / 0.27 | 0.37 / 0.38 | 0.22 / 0.21 |
 | power (mW) | at most 4 at tt | 3.16 | | |
-| peaking time (ns) | 45 to 55 at tt, 30 to 80 | 51.4 / 51.5 | 61.2 / 61.3 | 43.1 / 43.2 |
+| peaking time (ns) | 45 to 55 at tt, 30 to 80 | 51.4 / 51.5 | 61.2 / 61.3 | 43.2 / 43.2 |
 | CSA open-loop gain (dB) | at least 70 | 79.2 | 78.7 | 77.4 |
 | CSA loop phase margin (deg) | at least 60 | 94.9 | 98.7 | 92.4 |
 | shaper loop phase margin (deg) | at least 60 | 83.3 | 91.4 | 78.8 |
 | replica loop phase margin (deg) | at least 60 | 70.4 / 69.0 | 70.7 / 68.8 | 69.2 / 68.1 |
 | replica loop margin in the power-on window (deg) | at least 60 (project row) | 67.7 / 69.3 | 69.6 / 71.5 | 65.1 / 66.6 |
 | start-up settling after a 10 us ramp (us) | at most 1000, and 500 (project row) | 285 | 356 | 244 |
-| start-up settling after a 1 ms ramp (us) | at most 500 (project row) | 105 | 14 | 28 |
+| start-up settling after a 1 ms ramp (us) | at most 500 (project row) | 104 | 14 | 27 |
 | power-on window (us) | 200 to 400 (project row) | 282 | 353 | 227 |
 | CSA swing after it first comes within 20 mV (mV) | at most 20 (project row) | 139 | 17.9 | 42.4 |
 | vdd to out, 10 Hz / 100 kHz / 1 MHz (dB) | at least 40 / 40 / 30 (project rows) | 49.3 / 41.8 / 26.4 | 47.6 / 30.2 / 20.2 | 46.3 / 34.7 / 29.0 |
 | vref per 100 mV of vdd (mV) | at most 0.3 (project row) | 0.054 | 0.071 | 0.039 |
 | model against transistors, 1 fC peak (%) | at most 5 | 0.37 | 0.21 | 0.53 |
 
-Every row of the specification is met at every corner. In the decay run for the mismatch rows, on
-0339f3d, the operating point search of 4 of the 80 samples ended void because the gate aid's short was too
-soft; 7bc6cf1 makes it stiff, and the void runs tried again end their search (doc/failures.rst, Operating
-point by Newton); no whole run after that fix is recorded here. The 76 samples that ran are all within
-25% of 1 us. signoff/pending lists the sigma of tau, the supply rejection at 100 kHz
-and 1 MHz, the CSA swing at start-up, the planted fault that no row catches and the run time, each with
-its figures and recorded attempts. `make margins` shows no device under 50 mV of saturation at any corner
-or crossing (doc/results/margins_*.txt, schematic). The crossing corners were last run whole
-(`make crossings`, doc/results/crossings.txt) before this revision's supply and window changes; that
-record is not of this revision. The analog configurations of csa_amp and feedback_array pass whole (DRC, LVS,
-extraction and their row: SIGNOFF PASS in `.ci/run` on a clean clone of 7bc6cf1). The planted faults are three: M3 a quarter short (not caught, listed),
-C2 of two units (caught by the gain row) and, in feedback_array's layout, the pole-zero gates strapped to
-vgr (caught by LVS). The models configuration's whole run took 44 minutes on 8 cores on 7415a0b. The
-time of `.ci/run` was not measured on this revision: its run on a clean clone of 670f42c was stopped
-after feedback_array's configuration failed on the void decay run, and the run on 7bc6cf1 had not ended
-when these records were written. doc/datasheet.rst gives the
+Every row of the specification is met at every corner, and all 80 mismatch samples are within 25% of
+1 us. signoff/pending lists the sigma of tau, the supply rejection at 100 kHz and 1 MHz, the CSA swing at
+start-up and the planted fault that no row catches, each with its figures and recorded attempts.
+`make margins` shows no device under 50 mV of saturation at any corner or crossing
+(doc/results/margins_*.txt, schematic). The crossing corners were last run whole (`make crossings`,
+doc/results/crossings.txt) before the supply and window changes, so that record is not of this revision,
+and `make record-supply` was not run again either. The analog configurations of csa_amp and
+feedback_array pass whole (DRC, LVS, extraction and their row). The planted faults are three: M3 a
+quarter short (not caught, listed), C2 of two units (caught by the gain row) and, in feedback_array's
+layout, the pole-zero gates strapped to vgr (caught by LVS). The whole `.ci/run` of 1636836 took 20.9
+minutes on 8 cores on a clean clone with an empty HOME, with single layout and simulation runs of other
+blocks beside it for part of the time, and ended with exit 0; its gisanode configuration
+spent 903 s on the rows and 284 s on the two faults. doc/datasheet.rst gives the
 ports, the table of every row at every corner, the curves, the recovery records, the model's parameters
 and the design notes.
 
