@@ -222,10 +222,10 @@ the CSA output sits at its upper limit for about 6 us and returns within 10 mV o
 from the gate filter, which integrates the CSA's excursion through the drain loop and moves vg and M3's
 standing current; it decays with the filter's 72 us.
 
-A 100 mV step on the supply (300 ns, through the bench's 0.5 Ohm) moves the output baseline by 4.7 to
-10.2 mV after 5 us and 8.6 to 11.4 mV after 30 us, and the 1 fC gain 40 us after it is within 0.5% of the
-gain before. A 10 mV sine on the supply is rejected by 19.7 to 35.3 dB at 100 kHz and 13.6 to 17.9 dB at
-1 MHz. A dip of the supply to 1.1 V or to 0 V for 50 us opens the power-on window again at tt, ss_cold and
+A 100 mV step on the supply (300 ns, through the bench's 0.5 Ohm) moves the output baseline by -1.5 to
++0.2 mV after 5 us and by 0.03 to 0.20 mV after 30 us, and the 1 fC gain 40 us after it is within 0.4% of
+the gain before. A 10 mV sine on the supply is rejected by 30.2 to 41.8 dB at 100 kHz and 20.2 to 29.0 dB
+at 1 MHz (``make record-supply`` on aa6c934, csa_amp and feedback_array extracted). A dip of the supply to 1.1 V or to 0 V for 50 us opens the power-on window again at tt, ss_cold and
 ff_hot, and the channel settles within 2 mV 256 to 691 us after the supply returns (the bias current held
 on; the detector's threshold is 0.98 to 1.32 V over the corners and crossings).
 

@@ -365,8 +365,8 @@ another run is named.
        vdd, which cost 10 dB at 1 MHz). Now 49.3, 41.8 and 26.4 dB at tt; 47.6, 30.2 and 20.3 dB at
        ss_cold; 46.3, 34.7 and 29.0 dB at ff_hot. The rows at 100 kHz and 1 MHz are missed at ss_cold and
        ff_hot by the CSA's own rejection and are listed in signoff/pending.
-     - The project's psrr_low, psrr_mid and psrr_high rows at every corner. ``make record-supply`` was not
-       run again on this revision.
+     - The project's psrr_low, psrr_mid and psrr_high rows at every corner. ``make record-supply`` on
+       aa6c934: the 100 mV step moves the baseline by 0.03 to 0.20 mV after 30 us (8.6 to 11.4 mV before).
    * - Run time
      - Every bench fell back to 2 ms of transient from power-on for its operating point; ``.ci/run`` took
        32 minutes on f8efec1.

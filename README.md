@@ -53,7 +53,8 @@ start-up and the planted fault that no row catches, each with its figures and re
 `make margins` shows no device under 50 mV of saturation at any corner or crossing
 (doc/results/margins_*.txt, schematic). The crossing corners were last run whole (`make crossings`,
 doc/results/crossings.txt) before the supply and window changes, so that record is not of this revision,
-and `make record-supply` was not run again either. The analog configurations of csa_amp and
+and `make record-supply` on aa6c934 shows the 100 mV supply step moving the baseline by at most 0.2 mV
+after 30 us (doc/results/supply.txt). The analog configurations of csa_amp and
 feedback_array pass whole (DRC, LVS, extraction and their row). The planted faults are three: M3 a
 quarter short (not caught, listed), C2 of two units (caught by the gain row) and, in feedback_array's
 layout, the pole-zero gates strapped to vgr (caught by LVS). The whole `.ci/run` of 1636836 took 20.9
