@@ -1,80 +1,14 @@
 import math
 import sys
 
-import gdstk
+from primitives import GRID, RING, Drawing, snap
 
-GRID = 0.005
-NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
-LI, MCON, MET1, VIA1, MET2, VIA2, MET3 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
-NSDM, PSDM, LVTN = (93, 44), (94, 20), (125, 44)
+drawing = Drawing("csa_amp")
+box, cuts, via1, via2, stack = drawing.box, drawing.cuts, drawing.via1, drawing.via2, drawing.stack
+tap_stripe, ring = drawing.tap_stripe, drawing.ring
 
 END, GAP = 0.29, 0.28  # contacted diffusion at a row end and between two gates
 PITCH = 0.8  # met2 tracks and met3 trunks
-RING = 0.41  # tap width
-
-cell = gdstk.Cell("csa_amp")
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def box(layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
-
-
-# squares centred in the box, returning their extent
-def cuts(layer, size, pitch, x0, y0, x1, y1):
-    nx = int((x1 - x0 - size) / pitch + 1e-6) + 1
-    ny = int((y1 - y0 - size) / pitch + 1e-6) + 1
-    assert nx > 0 and ny > 0, (layer, x0, y0, x1, y1)
-    sx = snap(x0) + math.floor((x1 - x0 - size - (nx - 1) * pitch) / 2 / GRID + 1e-6) * GRID
-    sy = snap(y0) + math.floor((y1 - y0 - size - (ny - 1) * pitch) / 2 / GRID + 1e-6) * GRID
-    for i in range(nx):
-        for j in range(ny):
-            box(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
-    return sx, sy, sx + (nx - 1) * pitch + size, sy + (ny - 1) * pitch + size
-
-
-def via1(x, y):
-    box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-
-
-def via2(x, y):
-    box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-
-
-def stack(x, y):
-    via1(x, y)
-    box(MET2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    via2(x, y)
-
-
-# reach carries li and met1 on into the ring sides that a stripe abuts
-def tap_stripe(x0, y, x1, kind, reach=0.0):
-    box(TAP, x0, y, x1, y + RING)
-    box(PSDM if kind == "p" else NSDM, x0 - 0.125, y - 0.125, x1 + 0.125, y + RING + 0.125)
-    cuts(LICON, 0.17, 0.34, x0 + 0.15, y + 0.12, x1 - 0.15, y + 0.29)
-    cuts(MCON, 0.17, 0.36, x0 + 0.15, y + 0.12, x1 - 0.15, y + 0.29)
-    for layer in (LI, MET1):
-        box(layer, x0 - reach, y + 0.04, x1 + reach, y + 0.37)
-
-
-def tap_column(x, y0, y1):
-    box(TAP, x, y0, x + RING, y1)
-    box(PSDM, x - 0.125, y0 - 0.125, x + RING + 0.125, y1 + 0.125)
-    cuts(LICON, 0.17, 0.34, x + 0.12, y0 + 0.15, x + 0.29, y1 - 0.15)
-    cuts(MCON, 0.17, 0.36, x + 0.12, y0 + 0.15, x + 0.29, y1 - 0.15)
-    for layer in (LI, MET1):
-        box(layer, x + 0.04, y0 - 0.37, x + 0.37, y1 + 0.37)
-
-
-def ring(x0, y0, x1, y1):
-    tap_stripe(x0, y0, x1, "p")
-    tap_stripe(x0, y1 - RING, x1, "p")
-    tap_column(x0, y0 + RING, y1 - RING)
-    tap_column(x1 - RING, y0 + RING, y1 - RING)
-    return x0 + RING / 2, x1 - RING / 2
 
 
 class Track:
@@ -149,30 +83,30 @@ class Tier:
         count = len(nets) // 2
         gates = [x + END + index * (length + GAP) for index in range(count)]
         centres = [gates[0] - 0.14] + [gate + length + 0.14 for gate in gates]
-        box(DIFF, x, y0, part["x1"], y0 + w)
+        box("diff", x, y0, part["x1"], y0 + w)
 
         # implants, joined across narrow gaps
         left = min(part.get("gap_left", 0.25) / 2, 0.6)
         right = min(part.get("gap_right", 0.25) / 2, 0.6)
-        box(NSDM if part["kind"] == "n" else PSDM, x - left, y0 - 0.125, part["x1"] + right, y0 + w + 0.125)
+        box("nsdm" if part["kind"] == "n" else "psdm", x - left, y0 - 0.125, part["x1"] + right, y0 + w + 0.125)
         if part["lvt"]:
             left = part.get("gap_left", 0) / 2 if part.get("lvt_left") else 0.18
             right = part.get("gap_right", 0) / 2 if part.get("lvt_right") else 0.18
-            box(LVTN, x - left, y0 - 0.18, part["x1"] + right, y0 + w + 0.18)
+            box("lvtn", x - left, y0 - 0.18, part["x1"] + right, y0 + w + 0.18)
 
         # sources and drains
         for centre, net in zip(centres, nets[::2]):
             track = self.track(net)
-            _, b0, _, b1 = cuts(LICON, 0.17, 0.34, centre - 0.085, y0 + 0.06, centre + 0.085, y0 + w - 0.06)
-            box(LI, centre - 0.085, b0 - 0.08, centre + 0.085, b1 + 0.08)
-            _, m0, _, m1 = cuts(MCON, 0.17, 0.36, centre - 0.085, max(b0 - 0.08, y0 + 0.1), centre + 0.085, b1 + 0.08)
-            box(MET1, centre - 0.13, m0 - 0.06, centre + 0.13, max(m1 + 0.06, track.y + 0.16))
+            _, b0, _, b1 = cuts("licon", centre - 0.085, y0 + 0.06, centre + 0.085, y0 + w - 0.06)
+            box("li", centre - 0.085, b0 - 0.08, centre + 0.085, b1 + 0.08)
+            _, m0, _, m1 = cuts("mcon", centre - 0.085, max(b0 - 0.08, y0 + 0.1), centre + 0.085, b1 + 0.08)
+            box("met1", centre - 0.13, m0 - 0.06, centre + 0.13, max(m1 + 0.06, track.y + 0.16))
             via1(centre, track.y)
             track.xs.append(centre)
 
         # gates and their straps
         for gate in gates:
-            box(POLY, gate, y0 - 0.2, gate + length, y0 + w + 0.13)
+            box("poly", gate, y0 - 0.2, gate + length, y0 + w + 0.13)
         groups, first = [], 0
         for index in range(1, count + 1):
             if index == count or nets[2 * index + 1] != nets[2 * first + 1]:
@@ -184,9 +118,9 @@ class Tier:
             if x1 - x0 < 0.44:
                 assert first == 0 or last == count - 1
                 x0, x1 = (x1 - 0.44, x1) if first == 0 else (x0, x0 + 0.44)
-            box(POLY, x0, y0 - 0.485, x1, y0 - 0.155)
-            box(LI, x0 - 0.05, y0 - 0.405, x1 + 0.05, y0 - 0.235)
-            cuts(LICON, 0.17, 0.34, x0 + 0.08, y0 - 0.405, x1 - 0.08, y0 - 0.235)
+            box("poly", x0, y0 - 0.485, x1, y0 - 0.155)
+            box("li", x0 - 0.05, y0 - 0.405, x1 + 0.05, y0 - 0.235)
+            cuts("licon", x0 + 0.08, y0 - 0.405, x1 - 0.08, y0 - 0.235)
             npc += [x0, x1]
             track = self.gate_track(nets[2 * first + 1])
             step = max(1, math.ceil(0.9 / (length + GAP)))
@@ -196,11 +130,11 @@ class Tier:
             if x1 - x0 > gates[last] - gates[first] + length:
                 drops = [(x0 + x1) / 2]
             for drop in drops:
-                box(MCON, drop - 0.085, y0 - 0.405, drop + 0.085, y0 - 0.235)
-                box(MET1, drop - 0.13, track.y - 0.16, drop + 0.13, y0 - 0.175)
+                box("mcon", drop - 0.085, y0 - 0.405, drop + 0.085, y0 - 0.235)
+                box("met1", drop - 0.13, track.y - 0.16, drop + 0.13, y0 - 0.175)
                 via1(drop, track.y)
                 track.xs.append(drop)
-        box(NPC, min(npc) - 0.1, y0 - 0.505, max(npc) + 0.1, y0 - 0.135)
+        box("npc", min(npc) - 0.1, y0 - 0.505, max(npc) + 0.1, y0 - 0.135)
 
 
 # floor plan, bottom to top
@@ -293,7 +227,7 @@ X1 = trunk_x["out"] + 0.2 + 1.0 + RING
 ring(X0, Y0, X1, Y1)
 stripes = [(tier.base, "p") for tier in (filter_tier, cap_tier, mirror_tier, sink_tier)] + [(sink_tier.next, "p")]
 stripes += [(tier.base, "n") for tier in (pmirror_tier, cascode_tier, top_tier)] + [(top_tier.next, "n")]
-box(NWELL, X0 + RING + 0.6, well_y, X1 - RING - 0.6, well_top)
+box("nwell", X0 + RING + 0.6, well_y, X1 - RING - 0.6, well_top)
 ends = {"vss": [Y0 + 0.205, Y1 - 0.205]}
 ends["vdd"] = []
 for y, kind in stripes:
@@ -319,7 +253,7 @@ for track in shields:
         via1(x, track.y)
     for x in range(int(X0 + 2), int(ring_sides[1]), 4):
         via2(x, track.y)
-box(MET3, X0, shields[1].y - 0.2, ring_sides[1] + 0.2, shields[0].y + 0.2)
+box("met3", X0, shields[1].y - 0.2, ring_sides[1] + 0.2, shields[0].y + 0.2)
 via1(ring_sides[1], input_tier.track("vss").y)
 
 # tracks out to their trunks
@@ -334,17 +268,15 @@ for track in tracks:
     reach[track.net].append(track.y)
 for track in tracks:
     if track.xs:
-        box(MET2, min(track.xs) - 0.25, track.y - 0.2, max(track.xs) + 0.25, track.y + 0.2)
+        box("met2", min(track.xs) - 0.25, track.y - 0.2, max(track.xs) + 0.25, track.y + 0.2)
 
 # trunks, the ports' up to the top edge
 PORTS = ["out", "ib", "vdd", "vss"]
 for net, ys in reach.items():
     top = Y1 if net in PORTS else max(ys) + 0.3
-    box(MET3, trunk_x[net] - 0.2, min(ys) - 0.3, trunk_x[net] + 0.2, top)
+    box("met3", trunk_x[net] - 0.2, min(ys) - 0.3, trunk_x[net] + 0.2, top)
     if net in PORTS:
-        cell.add(gdstk.Label(net, (trunk_x[net], Y1 - 0.3), layer=70, texttype=5))
-cell.add(gdstk.Label("in", (X0 + 0.2, anode.y), layer=69, texttype=5))
+        drawing.label("met3", net, trunk_x[net], Y1 - 0.3)
+drawing.label("met2", "in", X0 + 0.2, anode.y)
 
-library = gdstk.Library(unit=1e-6, precision=1e-9)
-library.add(cell)
-library.write_gds(sys.argv[1])
+drawing.write(sys.argv[1])

@@ -3,6 +3,8 @@ import sys
 
 import gdstk
 
+from primitives import Drawing, snap
+
 # unit counts, each group split evenly about the centre
 ARRAY_UNITS = 32
 POLE_ZERO_UNITS = 40
@@ -40,44 +42,8 @@ NETS = {
 }
 TRACKS = {"out": OUT, "vgr": VGR, "vg": VG, "sum": SUM, "vd": VD}
 
-LAYERS = {
-    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "hvi": (75, 20), "lvtn": (125, 44), "hvntm": (125, 20),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-}
-TEXT = {"met1": (68, 5), "met3": (70, 5)}
-CUTS = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via": (0.15, 0.17), "via2": (0.2, 0.2), "via3": (0.2, 0.2)}
-GRID = 0.005
-
-cell = gdstk.Cell("feedback_array")
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def box(layer, x0, y0, x1, y1):
-    number, kind = LAYERS[layer]
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number, datatype=kind))
-
-
-# as many cuts as fit in the box, centred
-def cuts(layer, x0, y0, x1, y1):
-    size, space = CUTS[layer]
-    pitch = size + space
-    nx = int((x1 - x0 - size) / pitch + 1e-6) + 1
-    ny = int((y1 - y0 - size) / pitch + 1e-6) + 1
-    left = x0 + math.floor((x1 - x0 - (nx - 1) * pitch - size) / 2 / GRID + 1e-6) * GRID
-    bottom = y0 + math.floor((y1 - y0 - (ny - 1) * pitch - size) / 2 / GRID + 1e-6) * GRID
-    for i in range(nx):
-        for j in range(ny):
-            box(layer, left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
-
-
-def label(layer, text, x, y):
-    number, kind = TEXT[layer]
-    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=kind))
+drawing = Drawing("feedback_array")
+box, cuts, label = drawing.box, drawing.cuts, drawing.label
 
 
 # kinds from left to right
@@ -137,25 +103,6 @@ def unit(x, kind):
         cuts("mcon", x + 0.1, LENGTH + 0.2, x + WIDTH - 0.1, LENGTH + 0.37)
 
 
-# p+ tap around the inner box, with li and met1 on top
-def ring(x0, y0, x1, y1, width):
-    sides = [(x0 - width, y0 - width, x1 + width, y0), (x0 - width, y1, x1 + width, y1 + width),
-             (x0 - width, y0, x0, y1), (x1, y0, x1 + width, y1)]
-    for side in sides:
-        box("tap", *side)
-        box("li", *side)
-        box("met1", *side)
-    box("psdm", x0 - width - 0.125, y0 - width - 0.125, x1 + width + 0.125, y0 + 0.125)
-    box("psdm", x0 - width - 0.125, y1 - 0.125, x1 + width + 0.125, y1 + width + 0.125)
-    box("psdm", x0 - width - 0.125, y0 - width - 0.125, x0 + 0.125, y1 + width + 0.125)
-    box("psdm", x1 - 0.125, y0 - width - 0.125, x1 + width + 0.125, y1 + width + 0.125)
-    for layer, inset, corner in (("licon", 0.12, 0.2), ("mcon", 0.06, 0.25)):
-        cuts(layer, x0 - width + inset, y0 - width + inset, x1 + width - inset, y0 - inset)
-        cuts(layer, x0 - width + inset, y1 + inset, x1 + width - inset, y1 + width - inset)
-        cuts(layer, x0 - width + inset, y0 + corner, x0 - inset, y1 - corner)
-        cuts(layer, x1 + inset, y0 + corner, x1 + width - inset, y1 - corner)
-
-
 kinds = placement()
 count = len(kinds)
 places = [snap((i - (count - 1) / 2) * PITCH - WIDTH / 2) for i in range(count)]
@@ -209,7 +156,7 @@ label("met1", "vped", pad, high + 0.7)
 
 # guard ring
 inner = (-reach - 1.6, RING_BOTTOM, reach + 1.6, RING_TOP)
-ring(*inner, RING_WIDTH)
+drawing.guard_ring(*inner, RING_WIDTH)
 for y0, y1 in SHIELDS:
     box("met1", inner[0], y0, inner[2], y1)
 label("met1", "vss", inner[0] - RING_WIDTH / 2, 0)
@@ -220,8 +167,7 @@ box("met3", -0.3, LENGTH, 0.3, edge)
 label("met3", "in", 0, edge - 0.3)
 shield = gdstk.rectangle((-1.5, LENGTH - 0.3), (1.5, edge))
 holes = [gdstk.rectangle((-0.6, y - 0.6), (0.6, y + 0.6)) for y in stacks]
-for piece in gdstk.boolean(shield, holes, "not", layer=LAYERS["met2"][0], datatype=LAYERS["met2"][1]):
-    cell.add(piece)
+drawing.polygons("met2", gdstk.boolean(shield, holes, "not"))
 cuts("via", -1.4, RING_TOP + 0.1, 1.4, edge - 0.1)
 for side in (-1, 1):
     x0, x1 = sorted((side * 0.9, side * 1.5))
@@ -231,6 +177,4 @@ for side in (-1, 1):
         cuts("via3", x0 + 0.2, y + 0.45, x1 - 0.2, y + 0.65)
 box("met4", -1.5, LENGTH - 0.3, 1.5, edge)
 
-library = gdstk.Library("gisanode", unit=1e-6, precision=1e-9)
-library.add(cell)
-library.write_gds(sys.argv[1])
+drawing.write(sys.argv[1])
