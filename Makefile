@@ -85,10 +85,10 @@ crossings: $(VENV_STAMP) layout
 	  for corner in $(CROSSINGS); do cat build/crossings/$$corner.txt; done; } > doc/results/crossings.txt
 
 # drawn blocks, from their gdstk scripts
-DRAWN := csa_amp feedback_array
+DRAWN := csa_amp feedback_array feedback_caps shaper_opamp shaper_network output_buffer
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py $(VENV_STAMP)
+build/gds/%.gds: layout/%.py layout/primitives.py $(VENV_STAMP)
 	@mkdir -p build/gds
 	$(PYTHON) $< $@
 
