@@ -9,10 +9,11 @@ XM1 d1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.25 nf=4 ad=6.38 as=9.57
 * matched to XM1
 XM2 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.25 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
 
-* mirror load at 2.1 uA/um, lvt keeps o1 high at 1.62 V
-XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=33 l=0.5 nf=3 ad=6.38 as=6.38 pd=45.16 ps=45.16
+* mirror load at 2.1 uA/um, lvt keeps o1 high at 1.62 V; four fingers of 8.25 um, since three a side cannot
+* interleave with XM4 about one centre
+XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=33 l=0.5 nf=4 ad=4.785 as=7.1775 pd=34.16 ps=51.24
 * matched to XM3
-XM4 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=33 l=0.5 nf=3 ad=6.38 as=6.38 pd=45.16 ps=45.16
+XM4 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=33 l=0.5 nf=4 ad=4.785 as=7.1775 pd=34.16 ps=51.24
 
 * second stage, 3 x XM4 at its vsg for 210 uA, p2 well above the loop crossover; its width keeps 65 mV of
 * saturation with the output at 1.3 V (1.62 V, 85 C)
