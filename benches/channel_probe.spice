@@ -2,7 +2,7 @@
 * channel wiring of cells/channel.spice with each loop net split into a driving and a loaded side;
 * a bench shorts every pair but the one it probes
 xcsa gate csa_drive ib_csa vdd vss csa_amp
-xcaps in csa_out sum feedback_caps
+xcaps in csa_out sum vss feedback_caps
 xfb in csa_out vd vgr vg sum vped vss feedback_array
 xbias ibias csa_out vd vgr_drive vgr vg_drive vped vref ib_csa ib_amp ib_buf por porb vdd vss replica_bias
 xpor ibias por porb vdd vss power_on

@@ -1,6 +1,6 @@
 .subckt channel in out ibias vdd vss
 xcsa in csa_out ib_csa vdd vss csa_amp
-xcaps in csa_out sum feedback_caps
+xcaps in csa_out sum vss feedback_caps
 xfb in csa_out vd vgr vg sum vped vss feedback_array
 xbias ibias csa_out vd vgr vgr vg vped vref ib_csa ib_amp ib_buf por porb vdd vss replica_bias
 xpor ibias por porb vdd vss power_on

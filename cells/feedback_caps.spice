@@ -1,4 +1,4 @@
-.subckt feedback_caps in out sum
+.subckt feedback_caps in out sum vss
 * 4.85 um square MIM is 50 fF at tt; top plate on the quiet node
 XCF in out sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
@@ -23,4 +23,7 @@ XC17 sum out sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XC18 sum out sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XC19 sum out sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XC20 sum out sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* ring of dummy units round the array, both plates on vss; vss also holds the shield under in's exit
+XD vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=24
 .ends

@@ -17,7 +17,7 @@ ehold hold 0 xch.vref 0 1
 vhold sum_fe hold 0
 
 * the shaper's summing node carries a copy of C1, whose bottom plates sit on the quiet csa_out in the channel
-xc1 0 0 sum feedback_caps
+xc1 0 0 sum 0 feedback_caps
 
 * leakage shot noise, as in the noise bench
 rshot 0 shot {2*1.380649e-23*300.15/(1.602176634e-19*max(ileak, 1e-18))} tc1={1/300.15}

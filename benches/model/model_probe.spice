@@ -2,7 +2,7 @@
 * channel wiring of cells/channel.spice with the summing node split between the pole-zero network (sum_fe)
 * and the shaper (sum); a bench holds the one and drives the other
 xcsa in csa_out ib_csa vdd vss csa_amp
-xcaps in csa_out sum_fe feedback_caps
+xcaps in csa_out sum_fe vss feedback_caps
 xfb in csa_out vd vgr vg sum_fe vped vss feedback_array
 xbias ibias csa_out vd vgr vgr vg vped vref ib_csa ib_amp ib_buf por porb vdd vss replica_bias
 xpor ibias por porb vdd vss power_on
