@@ -8,7 +8,8 @@ xamp vref sum amp ib_amp vdd vss shaper_opamp
 xnet sum amp shp vss shaper_network
 xbuf shp out ib_buf vdd vss output_buffer
 
-* wire load estimates, to go once the blocks are drawn
+* wire load estimates for the routes between blocks, which no layout script draws; each block's own wiring
+* comes from its extraction
 cw_csa csa_out vss 30f
 cw_sum sum vss 20f
 cw_amp amp vss 15f
