@@ -525,3 +525,50 @@ the spread between ss_cold and ff_hot grew from 1.29 to 1.38 (decay bench, csa_a
 extracted). As four stacks of eight 1/2 units (32 um2) the sigma of tau at ss_cold fell from 4.3 to 3.7% at
 0 nA (39 of 40 samples), but tau at ff_hot fell to 0.769 us, so I2's temperature shaping would have to be
 redone. Not kept; the row stays listed with its four attempts.
+
+Drawing the signal path
+-----------------------
+
+Each of feedback_caps, shaper_opamp, shaper_network and output_buffer was drawn with its own configuration,
+the block alone extracted and the rest of the channel schematic; figures are from single-bench runs at tt.
+
+- feedback_caps. Met4 wider than 3 um needs 0.4 um to other metal, and the vss shield beside the plates sat
+  at 0.35 um (8 errors in KLayout, 28 in Magic); it now keeps 0.4 um. Magic cuts a top plate's contact
+  where a via4 lands on it, which left a contact under 0.32 um on Cf; every unit now leaves the via4 site
+  free of via3, so the units stay alike. in's exit first added 0.17 fF to out beyond the 3.07 fF that each
+  C1 unit carries (0.73 fF without the shield); out's sheet is cut away under the exit, and in to out now
+  reads 3.13 fF against 3.06 fF a C1 unit, which keeps the ratio to 0.1%.
+- shaper_opamp. The o1 landing beside the Miller capacitor sat 0.35 um from the out trunk, where the
+  plate's width asks 0.4 um (1 error in KLayout, 3 in Magic); the trunk moved. XM6 and the 11-finger XM7
+  row end on out, where a dummy with its gate off would not be shorted end to end and LVS would count it;
+  those ends get a separate dummy island on the rail. The mirror XM3 and XM4 went from three fingers to
+  four a side, since three cannot interleave about one centre. The op-amp's unity-gain frequency falls
+  from 427 to 397 MHz on the extraction, mostly from 34 fF of wiring on o1; the loop margin reads 86.5
+  degrees against 84.6 on the schematic.
+- shaper_network. With met4 over each whole MIM unit, Magic adds a met4 to met3 overlap term beside the
+  device (about 4 fF across C2, 11 fF on mid and 56 fF on shp), and the channel read 53.3 ns and 89.3 mV/fC
+  against 51.0 ns and 94.8 mV/fC on the schematic. Each unit now has a 0.8 um met4 strip down its middle
+  (wiring 43 fF instead of 90 fF). A first resizing took the model of sky130_fd_pr__res_high_po_0p35 from
+  the kit's plain ngspice library, which is 13% higher than the generic one; signoff's combined library
+  maps it onto the generic model at 0.35 um, so that resizing read 45.7 ns. The network was then sized on
+  its extraction: a 5.7 um unit, 61.68 um segments and 37.06 um for Ro (Ro Co stays 1.5 tau0), which give
+  50.2 ns and 100.0 mV/fC on the extraction.
+- output_buffer. Dummy fingers beside the follower's out source with their gates on vss were not dropped by
+  LVS (five nfet_01v8 against four); the dummies' gates are on out, so each is shorted end to end and off.
+  Gate straps with their own NPC boxes sat under 0.27 um apart, and the implants of neighbouring islands
+  under 0.38 um: each island has one NPC box and each row one implant box. The thick-oxide marker of the
+  native cascode reached over the tap stripe above it (MV tap against the LV well, under 0.825 um); the row
+  keeps 1.2 um above its diffusion for the stripe. The channel's gain at tt moves from 94.52 to 94.15 mV/fC
+  with the follower extracted.
+
+Cf on the extraction
+--------------------
+
+With all six blocks extracted the decay constant at tt read 1.006 and 1.061 us at 0 and 1 nA against 0.949
+and 1.002 us on the schematic, and the decay's step read 53.3 fF of Cf (decay bench, signoff sim). Magic
+adds met4 to met3 overlap beside each MIM device, about 3 fF a unit with a full met4 top plate, and on Cf it
+is in to out, so it lengthens tau; at ss_cold it would have put the mismatch samples past 1.25 us. The top
+plates are now a met4 cross, which leaves 2.6 fF from in to out and 2.2 fF a C1 unit from sum to out, and
+every unit is 4.70 um instead of 4.85 um, so Cf with its plate reads 49.3 and 49.8 fF and tau 0.942 and
+0.995 us at tt. feedback_array's configuration now extracts feedback_caps as well, since its decay row
+rests on Cf.

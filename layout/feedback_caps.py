@@ -5,7 +5,7 @@ import gdstk
 from primitives import Drawing
 
 # MIM unit, as in the schematic
-UNIT = 4.85
+UNIT = 4.70
 MARGIN = 0.14  # met3 past the capm edge, and the met4 plate inside it
 CUT_MARGIN = 0.3  # via2 and via3 from a capm edge
 
@@ -32,6 +32,10 @@ MET5 = 1.6
 # site of the feedback unit's two via4 cuts, from a unit's corner, and via3's distance from it
 SITE = (UNIT - MARGIN - 0.3 - 3 * VIA4, (UNIT - VIA4) / 2, UNIT - MARGIN - 0.3, (UNIT + VIA4) / 2)
 KEEP = 0.3
+
+# top plate cross: the across bar holds the via4 site, the upright one the straps above and below
+CROSS = 1.4
+STRIP = 0.8
 
 drawing = Drawing("feedback_caps")
 box, cuts, label = drawing.box, drawing.cuts, drawing.label
@@ -61,19 +65,26 @@ def clear(left, bottom, size):
 
 
 # Magic cuts a top plate contact where a via4 lands on it, so no via3 sits on the via4 site; every unit
-# leaves the site empty, which keeps their contacts alike
+# leaves the site empty, which keeps their contacts alike. The top plate is a met4 cross rather than a full
+# plate, because Magic adds met4 to met3 overlap over the whole plate beside the MIM device, about 3 fF a
+# unit, which would lengthen tau by 6% through Cf
 def unit(column, row):
     x, y = corner(column, row)
     box("capm", x, y, x + UNIT, y + UNIT)
+    bars = [(MARGIN, (UNIT - CROSS) / 2, UNIT - MARGIN, (UNIT + CROSS) / 2),
+            ((UNIT - STRIP) / 2, MARGIN, (UNIT + STRIP) / 2, UNIT - MARGIN)]
     size, pitch = 0.2, 0.4
     count = int((UNIT - 2 * CUT_MARGIN - size) / pitch) + 1
     start = (UNIT - size - (count - 1) * pitch) / 2
     for i in range(count):
         for j in range(count):
             left, bottom = start + i * pitch, start + j * pitch
-            if clear(left, bottom, size):
+            inside = any(x0 + 0.065 <= left and left + size <= x1 - 0.065 and y0 + 0.065 <= bottom
+                         and bottom + size <= y1 - 0.065 for x0, y0, x1, y1 in bars)
+            if inside and clear(left, bottom, size):
                 box("via3", x + left, y + bottom, x + left + size, y + bottom + size)
-    box("met4", x + MARGIN, y + MARGIN, x + UNIT - MARGIN, y + UNIT - MARGIN)
+    for x0, y0, x1, y1 in bars:
+        box("met4", x + x0, y + y0, x + x1, y + y1)
 
 
 # met4 strap across the gap to the right of a unit, or above it
