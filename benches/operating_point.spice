@@ -39,9 +39,16 @@ set op_state = $curplot
 * The bracket runs from the CSA input up by 0.45 V. Bisection takes it to 14 mV, then false position with the
 * Illinois step goes on until the drain aid carries under 0.1% of I2; a side's end is used only once an op has
 * measured it. The drain error is I2 less the array current, so its largest value seen stands for I2.
+* An op that ngspice took from its transient fallback holds the aids open, which a Newton solution never
+* does: such an op is set aside and said so in the log, where a check counts it against the fallbacks
+let void = 0
 op
 set op_run = $curplot
 setplot $op_state
+let void = (abs({$op_run}.v(aid_drain) - {$op_run}.v(xch.xbias.ref)) gt 1e-5) + (abs({$op_run}.v(aid_gate) - {$op_run}.v($op_nodes[2])) gt 1e-5)
+if void > 0
+  echo "op: set aside an op from ngspice's transient op; only its input voltage is used"
+end
 let low = {$op_run}.v($op_nodes[1])
 let high = low + 0.45
 let known_low = 0
@@ -52,6 +59,8 @@ let error = 0
 let i2 = 0
 let side = 0
 let count = 0
+let nudge = 0
+let toward = 0
 while count < 24
   let gate = (low + high) / 2
   if count >= 5
@@ -61,10 +70,28 @@ while count < 24
       end
     end
   end
+  * a step whose op was set aside is tried again off the point that failed, by a growing share of the
+  * bracket towards each end in turn
+  if toward = 1
+    let gate = gate + 0.13 * nudge * (high - gate)
+  else
+    let gate = gate - 0.13 * nudge * (gate - low)
+  end
   alter vaid_gate dc = gate
   op
   set op_run = $curplot
   setplot $op_state
+  let void = (abs({$op_run}.v(aid_drain) - {$op_run}.v(xch.xbias.ref)) gt 1e-5) + (abs({$op_run}.v(aid_gate) - {$op_run}.v($op_nodes[2])) gt 1e-5)
+  let count = count + 1
+  if void > 0
+    echo "op: set aside an op from ngspice's transient op at $&gate V on the array gate"
+    let nudge = nudge + 1
+    let toward = 1 - toward
+    continue
+  end
+  let nudge = 0
+  let toward = 0
+  let count = count - 1
   let error = {$op_run}.i(vaid_drain)
   if error > i2
     let i2 = error

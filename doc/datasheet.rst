@@ -326,14 +326,15 @@ Blocks
      - Supply current at tt
    * - csa_amp
      - folded cascode with a cascoded 600/0.15 input device at 1 mA, PMOS source and cascode, cascoded
-       NMOS sink; drawn, 99.7 by 154.4 um
+       NMOS sink; drawn, 99.7 by 158.4 um
      - 1.11 mA
    * - feedback_array
      - 32 array units, two M2 and 40 M3 units, native nfet_05v0_nvt 2.5/12.5, dummies at both ends, and
-       the 2 nA pedestal sink; one row of 76 units, 278.7 by 26.1 um
+       the 2 nA pedestal sink; one row of 76 units, drawn, 278.7 by 26.1 um
      - 21 nA of I2 and about 26 nA through M3
    * - feedback_caps
-     - Cf and twenty C1 units, 50 fF MIM each
+     - Cf and twenty C1 units, 4.70 um MIM units that with their drawn plates give 50 fF each, in common
+       centroid with Cf at the centre inside a ring of 24 dummy units; drawn, 65.0 by 30.2 um
      - none
    * - replica_bias
      - 10 uA copies of ibias for the blocks, I2 (a PTAT part, a falling VGS/R part and a PTAT-over-resistor
@@ -345,14 +346,16 @@ Blocks
        trigger; its outputs por and porb mark the power-on window
      - 6.6 uA at tt outside the window, 6.4 uA of it in the supply comparator (the cell alone, schematic operating point)
    * - shaper_opamp
-     - NMOS lvt input pair, PMOS lvt second stage, 120 fF Miller capacitor
+     - NMOS lvt input pair, PMOS lvt second stage, 120 fF Miller capacitor; pair and mirror in common
+       centroid; drawn, 34.2 by 34.9 um
      - 0.35 mA
    * - shaper_network
-     - bridged-T (RT 242 kOhm twice, C2 75 fF, C3 150 fF) and Ro Co (39.5 kOhm, 1.0 pF)
+     - bridged-T (RT of four 62 kOhm segments twice, interleaved, C2 one 68 fF unit, C3 two) and Ro Co
+       (38 kOhm, 1.0 pF); drawn, 26.7 by 76.1 um
      - none
    * - output_buffer
      - nfet_01v8_lvt follower, 160/0.15, with an NMOS sink; its drain held near 1.1 V by a native
-       nfet_03v3_nvt cascode (two 80/0.9) with its own bias
+       nfet_03v3_nvt cascode (two 80/0.9) with its own bias; drawn, 30.7 by 48.1 um
      - 0.15 mA
 
 Design notes
@@ -411,15 +414,24 @@ where vg and vgr differ by more than 0.1 mV, where the gate aid carries more tha
 the run fell back to ngspice's transient op. The decks solve with KLU and a gmin factor of 3, except the
 noise decks, which need Sparse 1.3 for ngspice's noise analysis.
 
-Every device carries junction areas and perimeters. The drawn blocks bring their own extracted
-capacitance. The channel netlist keeps estimated wire loads for the routes between blocks that are not
-drawn: 30 fF on csa_out, 20 fF on sum and 15 fF on amp. The input runs on metal 3 over a grounded metal 2
-shield, and extraction gives 0.026 fF from it to the array drain, 0.41 fF to vg and none to csa_out or
-vgr.
+Every device carries junction areas and perimeters. csa_amp, feedback_array, feedback_caps,
+shaper_opamp, shaper_network and output_buffer are drawn, and every figure of the models configuration
+comes from their capacitance extraction; replica_bias and power_on are simulated from the schematic.
+The channel netlist keeps estimated wire loads for the routes between blocks, which no layout script draws:
+30 fF on csa_out, 20 fF on sum and 15 fF on amp. The input runs on metal 3 over a grounded metal 2 shield
+in feedback_array and leaves feedback_caps on metal 5 over a grounded metal 4 shield.
 
 .. image:: img/csa_amp_layout.png
 
 .. image:: img/feedback_array_layout.png
+
+.. image:: img/feedback_caps_layout.png
+
+.. image:: img/shaper_opamp_layout.png
+
+.. image:: img/shaper_network_layout.png
+
+.. image:: img/output_buffer_layout.png
 
 The layout pictures are made by ``make layout-png`` from the GDS that the layout scripts write.
 

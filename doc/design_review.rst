@@ -379,3 +379,43 @@ another run is named.
        20.9 minutes on a clean clone of 1636836, the gisanode configuration 903 s for its rows and 284 s
        for its faults.
      - ``.ci/run`` on a clean clone of 1636836 with an empty HOME (exit 0, 20.9 minutes).
+
+Drawing the signal path
+-----------------------
+
+The third round of the review found no fault in the plan to draw feedback_caps, shaper_opamp,
+shaper_network and output_buffer. Their extraction brought up the cases below. Figures are from
+single-bench runs at tt (``signoff sim``) with the named blocks extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Cf's plate
+     - With full met4 top plates Magic adds about 3 fF of met4 to met3 beside each MIM unit; on Cf it runs
+       from in to out, so the decay's step read 53.3 fF and tau 1.006 and 1.061 us at 0 and 1 nA (all six
+       blocks extracted) against 0.949 and 1.002 us, enough to push the slow and cold mismatch samples past
+       1.25 us.
+     - serious
+     - Top plates drawn as met4 crosses and the units made 4.70 um, so Cf with its plate reads 49.3 and
+       49.8 fF and tau 0.942 and 0.995 us. feedback_array's configuration extracts feedback_caps too.
+     - The tau, tau_mismatch and tau_sigma rows of the models configuration and the tau row of
+       feedback_array's, all with the drawn capacitors.
+   * - Network plates
+     - The same overlap over the network's units (4 fF across C2, 11 fF on mid, 56 fF on shp) moved the
+       peaking time from 51.0 to 53.3 ns and the gain from 94.8 to 89.3 mV/fC (shaper_network extracted).
+     - minor
+     - Met4 strips over the units, and the unit, RT and Ro sized on the extraction: 50.2 ns and
+       100.0 mV/fC with the network extracted, 51.4 ns and 99.4 mV/fC with all six blocks.
+     - The function, function_typical and gain rows of the models configuration and of shaper_network's,
+       feedback_caps' and output_buffer's configurations.
+   * - Op-amp wiring
+     - 34 fF of wiring on o1 lowers the op-amp's unity-gain frequency from 427 to 397 MHz.
+     - minor
+     - None needed: the loop margin reads 86.5 degrees against 84.6 on the schematic.
+     - The shaper_stability row of the models configuration and of shaper_opamp's configuration.

@@ -572,3 +572,19 @@ plates are now a met4 cross, which leaves 2.6 fF from in to out and 2.2 fF a C1 
 every unit is 4.70 um instead of 4.85 um, so Cf with its plate reads 49.3 and 49.8 fF and tau 0.942 and
 0.995 us at tt. feedback_array's configuration now extracts feedback_caps as well, since its decay row
 rests on Cf.
+
+Transient ops inside the search
+-------------------------------
+
+With all six blocks extracted, ``.ci/run`` on a clean clone of b600bb6 voided five runs: two mismatch
+samples of the decay bench at ss_cold and 0 nA, the CSA loop at ss_cold and both start-up runs at tt. In each
+an op of the operating point search (a step, or the first op, whose only use is the input voltage) failed
+in gmin and source stepping and came from ngspice's transient op, while the search still ended at the same
+gate as a Sparse 1.3 run and every analysis's own op came from Newton. Copies of the four decks, search
+only: Sparse 1.3 with a gmin factor of 3 ends all four without a transient op, but takes about 30% longer
+than KLU; KLU with a gmin factor of 2 or 1.5 ends the decay and start-up decks but not the CSA loop deck.
+Fix: a transient op leaves the aids open, which a Newton op never does (1e12 H, a few nanovolts across
+each), so the search sets aside any op with more than 10 uV across an aid, says so in the log, and tries
+the step again a little towards the low end of its bracket. The posts count the set-aside lines against
+ngspice's transient ops and void a run with one more transient op than set-aside lines, which is the op
+that the analyses start from.

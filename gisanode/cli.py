@@ -41,6 +41,22 @@ def format_figures(figures):
 
 
 FALLBACK = "Transient op started"
+SET_ASIDE = "op: set aside an op from ngspice's transient op"
+
+
+def check_fallbacks(text, path):
+    """Refuse a log in which an op came from ngspice's transient fallback and the deck did not set it aside.
+
+    The operating point search (benches/operating_point.spice) sets aside every op of its own that comes
+    from the fallback and says so once for each; any fallback beyond those is the op that the analyses start
+    from. More set-aside lines than fallbacks mean a garbled log.
+    """
+    fallbacks = text.count(FALLBACK)
+    set_aside = text.count(SET_ASIDE)
+    if fallbacks > set_aside:
+        raise MeasureError(f"{path}: the operating point came from the transient fallback, not from Newton")
+    if set_aside > fallbacks:
+        raise MeasureError(f"{path}: {set_aside} ops were set aside but ngspice reports {fallbacks} transient ops")
 
 
 def check_run_log():
@@ -58,8 +74,7 @@ def check_run_log():
             text = handle.read()
     except OSError as error:
         raise MeasureError(f"cannot read the simulator log {path}: {error}") from None
-    if FALLBACK in text:
-        raise MeasureError(f"{path}: the operating point came from the transient fallback, not from Newton")
+    check_fallbacks(text, path)
 
 
 def run(prog, measure, argv=None):

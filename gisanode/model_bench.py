@@ -12,7 +12,7 @@ import sys
 import numpy as np
 
 from gisanode import extract, model, noise, wrdata
-from gisanode.cli import FALLBACK, format_figures
+from gisanode.cli import check_fallbacks, format_figures
 from gisanode.errors import MeasureError
 from gisanode.pulse import pulse_peak
 
@@ -63,8 +63,7 @@ def simulate(deck, folder, outputs):
     errors = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
     if done.returncode != 0 or errors:
         raise MeasureError(f"{deck}: ngspice exit {done.returncode}; {errors[0] if errors else 'see ' + log}")
-    if FALLBACK in text:
-        raise MeasureError(f"{log}: the operating point came from the transient fallback, not from Newton")
+    check_fallbacks(text, log)
     missing = [name for name in outputs if not os.path.exists(os.path.join(folder, name))]
     if missing:
         raise MeasureError(f"{deck}: wrote no {', '.join(missing)}")

@@ -41,3 +41,29 @@ def test_missing_log_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         check_run_log()
+
+
+SET_ASIDE_LINE = "op: set aside an op from ngspice's transient op at 0.974773 V on the array gate\n"
+
+
+def test_fallback_set_aside_by_the_search_passes(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("Note: Transient op started\nNote: Transient op finished successfully\n"
+                                      + SET_ASIDE_LINE + "op: the search ends at 1.00288 V on the array gate\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    check_run_log()
+
+
+def test_fallback_beyond_those_set_aside_fails(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("Note: Transient op started\n" + SET_ASIDE_LINE
+                                      + "op: the search ends at 1.00288 V on the array gate\n"
+                                      "Note: Transient op started\nNote: Transient op finished successfully\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="transient fallback"):
+        check_run_log()
+
+
+def test_set_aside_without_fallback_fails(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text(SET_ASIDE_LINE + SET_ASIDE_LINE + "Note: Transient op started\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="set aside"):
+        check_run_log()

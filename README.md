@@ -92,8 +92,10 @@ are kept in doc/results.
 ## Sign-off
 
 `signoff run signoff/gisanode.toml` judges every row of the specification at tt, ss_cold and ff_hot.
-signoff/csa_amp.toml and signoff/feedback_array.toml judge the two drawn blocks on their own: DRC in
-KLayout and Magic, LVS in netgen, capacitance extraction and one row on the extracted block. Only a last
+signoff/csa_amp.toml, feedback_array.toml, feedback_caps.toml, shaper_opamp.toml, shaper_network.toml and
+output_buffer.toml judge the six drawn blocks on their own: DRC in KLayout and Magic, LVS in netgen,
+capacitance extraction and one row of the specification with that block extracted (feedback_array's with
+feedback_caps extracted too, since its decay row rests on Cf). Only a last
 line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which is the project's one list of unmet rows and unbuilt parts. `.ci/run` installs what
 it needs, runs the tests and then `signoff run` on each configuration in signoff/.
@@ -106,7 +108,7 @@ it needs, runs the tests and then `signoff run` on each configuration in signoff
 | benches | ngspice decks for the sign-off benches and their fixtures; benches/model holds the model bench's split channel |
 | gisanode | measurement code that turns the decks' waveforms into figures, and the pulse and noise model with its extraction code and bench |
 | tests | tests of the measurement code; tests/cases holds inputs written by the project, tests/faults the planted faults |
-| layout | the gdstk scripts of csa_amp and feedback_array, and the picture script |
+| layout | one gdstk script a drawn block (csa_amp, feedback_array, feedback_caps, shaper_opamp, shaper_network, output_buffer), their shared primitives, and the picture script |
 | design | gm/ID tables and their generator, the input device sweep, the margins deck generator, the plots, the records and the table generator, and the configurations of the crossing, temperature, margins and record runs |
 | doc | datasheet, design review, design failures, recorded results and plots |
 | signoff | the configuration, the copy of the locked limits and the pending list |
