@@ -69,18 +69,19 @@ project's own row beside the mismatch row.
 Start-up is judged from the end of a 10 us ramp of supply and bias together, and by the project's own
 row from the end of a 1 ms ramp, until the CSA output, vg, vgr, vc1, the CSA's other bias lines, vref,
 the pedestal line and the output stay within 2 mV of the corner's operating point. It takes 285, 356 and
-244 us at tt, ss_cold and ff_hot after the 10 us ramp and 104, 14 and 27 us after the 1 ms ramp. The
+244 us at tt, ss_cold and ff_hot after the 10 us ramp and 105, 14 and 28 us after the 1 ms ramp. The
 power-on window closes 282, 353 and 227 us after the 10 us ramp. After the CSA output first comes within
-20 mV of its final value it still swings by 139, 17.9 and 42 mV, against the project's 20 mV (listed in
+20 mV of its final value it still swings by 139, 17.9 and 35.6 mV, against the project's 20 mV (listed in
 signoff/pending). The crossings were not run on this revision.
 
-The sigma of tau reads 4.37% at 0 nA and 4.59% at 1 nA at ss_cold against the project's 3.5%, over 40
+The sigma of tau reads 5.03% at 0 nA and 5.37% at 1 nA at ss_cold against the project's 3.5%, over 40
 samples each, and every sample stays within 25% of 1 us. The 100 e- stretch row is missed. Supply
-rejection from vdd to out reads 49.3, 41.8 and 26.4 dB at 10 Hz, 100 kHz and 1 MHz at tt, 47.6, 30.2 and
-20.2 dB at ss_cold and 46.3, 34.7 and 29.0 dB at ff_hot; vref moves 0.04 to 0.07 mV per 100 mV of supply
+rejection from vdd to out reads 49.3, 41.4 and 26.1 dB at 10 Hz, 100 kHz and 1 MHz at tt, 47.6, 30.0 and
+20.0 dB at ss_cold and 46.2, 34.4 and 28.9 dB at ff_hot; vref moves 0.04 to 0.07 mV per 100 mV of supply
 (psrr bench). The rows at 100 kHz and 1 MHz are missed. All are listed in signoff/pending, as is the
 planted fault pole_zero_short, which the undershoot row does not catch. Every figure in this section
-comes from the run in ``.ci/run`` on a clean clone of 1636836, with csa_amp and feedback_array extracted.
+comes from the run in ``.ci/run`` on a clean clone of ef81850, with the six drawn blocks extracted and
+replica_bias and power_on on the schematic.
 
 The shaper op-amp's GBW was 1246 MHz at tt, 1074 MHz at ss_cold and 1344 MHz at ff_hot (sign-off run on
 b64fd99, model bench, 10 times the frequency where its open-loop gain in the channel falls through 10).
@@ -410,8 +411,10 @@ Newton fails on the closed channel, so every deck finds its operating point with
 (benches/operating_point.spice): 1e12 H inductors, each two transconductances and a capacitor, that tie the
 array drain to its reference and the array gate to a source which a bisection and false-position search
 sets until the drain aid carries under 0.1% of I2. A run is void where the search ends short of that,
-where vg and vgr differ by more than 0.1 mV, where the gate aid carries more than 5 nA, or where any op of
-the run fell back to ngspice's transient op. The decks solve with KLU and a gmin factor of 3, except the
+where vg and vgr differ by more than 0.1 mV, where the gate aid carries more than 5 nA, or where the op
+that the analyses start from came from ngspice's transient op. An op of the search that came from the
+transient op holds the aids open; the search sets it aside, says so in the log and tries the step again
+nearby. The decks solve with KLU and a gmin factor of 3, except the
 noise decks, which need Sparse 1.3 for ngspice's noise analysis.
 
 Every device carries junction areas and perimeters. csa_amp, feedback_array, feedback_caps,
@@ -449,7 +452,7 @@ Not met and not built
 ---------------------
 
 Every row and block of the specification is built and met at every corner. These are not met, each
-listed in signoff/pending with its figure and reason: the project's sigma-of-tau row (4.37 and 4.59% at
+listed in signoff/pending with its figure and reason: the project's sigma-of-tau row (5.03 and 5.37% at
 ss_cold against 3.5%, four attempts in doc/failures.rst), the supply rejection rows at 100 kHz and 1 MHz,
 the CSA's swing at start-up, and the planted fault pole_zero_short, which no row catches. The 100 e-
-stretch row (118.1 to 130.0 e-) gates nothing.
+stretch row (118.0 to 130.2 e-) gates nothing.

@@ -378,7 +378,8 @@ another run is named.
        of 3, which also ended the one search step that had fallen back to a transient: ``.ci/run`` took
        20.9 minutes on a clean clone of 1636836, the gisanode configuration 903 s for its rows and 284 s
        for its faults.
-     - ``.ci/run`` on a clean clone of 1636836 with an empty HOME (exit 0, 20.9 minutes).
+     - ``.ci/run`` on a clean clone of 1636836 with an empty HOME (exit 0, 20.9 minutes), and of ef81850
+       with six blocks extracted and six analog configurations (exit 0, 26.0 minutes).
 
 Drawing the signal path
 -----------------------

@@ -585,6 +585,9 @@ only: Sparse 1.3 with a gmin factor of 3 ends all four without a transient op, b
 than KLU; KLU with a gmin factor of 2 or 1.5 ends the decay and start-up decks but not the CSA loop deck.
 Fix: a transient op leaves the aids open, which a Newton op never does (1e12 H, a few nanovolts across
 each), so the search sets aside any op with more than 10 uV across an aid, says so in the log, and tries
-the step again a little towards the low end of its bracket. The posts count the set-aside lines against
+the step again off that point, by a growing share of its bracket towards each end in turn. Moving towards
+the low end only failed at the CSA loop deck at ss_cold, where six ops in a row below the balance came from
+the transient op; moving towards the high end first ends that search after one op set aside (100.6
+degrees). The posts count the set-aside lines against
 ngspice's transient ops and void a run with one more transient op than set-aside lines, which is the op
 that the analyses start from.

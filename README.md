@@ -18,49 +18,52 @@ input. Every block is a hand-written SPICE subcircuit on the kit's devices.
 
 ## Results
 
-The figures come from the gisanode configuration's run in `.ci/run` on a clean clone of revision 1636836
-with an empty HOME (2026-12-24, 8 cores). csa_amp and feedback_array are simulated from their extracted
-layout (capacitance only), the other blocks from the schematic with junction areas and estimated wire
-loads. Where two values are given they are at 0 and 1 nA of leakage.
+The figures come from the gisanode configuration's run in `.ci/run` on a clean clone of revision ef81850
+with an empty HOME (2026-12-24, 8 cores). csa_amp, feedback_array, feedback_caps, shaper_opamp,
+shaper_network and output_buffer are simulated from their extracted layout (capacitance only),
+replica_bias and power_on from the schematic with junction areas, and the routes between blocks as
+estimated wire loads. Where two values are given they are at 0 and 1 nA of leakage.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ENC, 1 nA (e- rms) | at most 150 (stretch 100) | 124.2 | 118.1 | 130.0 |
-| decay constant (us) | 0.8 to 1.2 | 0.95 / 1.00 | 1.08 / 1.12 | 0.84 / 0.89 |
+| ENC, 1 nA (e- rms) | at most 150 (stretch 100) | 124.3 | 118.0 | 130.2 |
+| decay constant (us) | 0.8 to 1.2 | 0.94 / 1.00 | 1.06 / 1.11 | 0.84 / 0.89 |
 | mismatch yield of tau at ss_cold | at least 0.95 | | 40 of 40 / 40 of 40 within | |
-| sigma of tau at ss_cold (%) | at most 3.5 (project row) | | 4.37 / 4.59 (40 samples each) | |
-| gain (mV/fC) | 80 to 120 | 95.0 / 94.5 | 85.7 / 85.5 | 101.5 / 100.8 |
-| INL (% of full scale) | at most 1 | 0.13 / 0.07 | 0.10 / 0.08 | 0.22 / 0.12 |
-| undershoot (% of peak) | at most 2 | 0.27 / 0.27 | 0.37 / 0.38 | 0.22 / 0.21 |
+| sigma of tau at ss_cold (%) | at most 3.5 (project row) | | 5.03 / 5.37 (40 samples each) | |
+| gain (mV/fC) | 80 to 120 | 98.9 / 98.4 | 89.7 / 89.5 | 105.0 / 104.2 |
+| INL (% of full scale) | at most 1 | 0.14 / 0.08 | 0.11 / 0.09 | 0.23 / 0.13 |
+| undershoot (% of peak) | at most 2 | 0.25 / 0.27 | 0.51 / 0.38 | 0.20 / 0.20 |
 | power (mW) | at most 4 at tt | 3.16 | | |
-| peaking time (ns) | 45 to 55 at tt, 30 to 80 | 51.4 / 51.5 | 61.2 / 61.3 | 43.2 / 43.2 |
+| peaking time (ns) | 45 to 55 at tt, 30 to 80 | 51.2 / 51.3 | 60.8 / 60.9 | 43.2 / 43.2 |
 | CSA open-loop gain (dB) | at least 70 | 79.2 | 78.7 | 77.4 |
-| CSA loop phase margin (deg) | at least 60 | 94.9 | 98.7 | 92.4 |
-| shaper loop phase margin (deg) | at least 60 | 83.3 | 91.4 | 78.8 |
+| CSA loop phase margin (deg) | at least 60 | 96.4 | 100.6 | 93.7 |
+| shaper loop phase margin (deg) | at least 60 | 86.5 | 95.6 | 81.2 |
 | replica loop phase margin (deg) | at least 60 | 70.4 / 69.0 | 70.7 / 68.8 | 69.2 / 68.1 |
 | replica loop margin in the power-on window (deg) | at least 60 (project row) | 67.7 / 69.3 | 69.6 / 71.5 | 65.1 / 66.6 |
 | start-up settling after a 10 us ramp (us) | at most 1000, and 500 (project row) | 285 | 356 | 244 |
-| start-up settling after a 1 ms ramp (us) | at most 500 (project row) | 104 | 14 | 27 |
+| start-up settling after a 1 ms ramp (us) | at most 500 (project row) | 105 | 14 | 28 |
 | power-on window (us) | 200 to 400 (project row) | 282 | 353 | 227 |
-| CSA swing after it first comes within 20 mV (mV) | at most 20 (project row) | 139 | 17.9 | 42.4 |
-| vdd to out, 10 Hz / 100 kHz / 1 MHz (dB) | at least 40 / 40 / 30 (project rows) | 49.3 / 41.8 / 26.4 | 47.6 / 30.2 / 20.2 | 46.3 / 34.7 / 29.0 |
+| CSA swing after it first comes within 20 mV (mV) | at most 20 (project row) | 139 | 17.9 | 35.6 |
+| vdd to out, 10 Hz / 100 kHz / 1 MHz (dB) | at least 40 / 40 / 30 (project rows) | 49.3 / 41.4 / 26.1 | 47.6 / 30.0 / 20.0 | 46.2 / 34.4 / 28.9 |
 | vref per 100 mV of vdd (mV) | at most 0.3 (project row) | 0.054 | 0.071 | 0.039 |
-| model against transistors, 1 fC peak (%) | at most 5 | 0.37 | 0.21 | 0.53 |
+| model against transistors, 1 fC peak (%) | at most 5 | 0.26 | 0.01 | 0.48 |
 
 Every row of the specification is met at every corner, and all 80 mismatch samples are within 25% of
 1 us. signoff/pending lists the sigma of tau, the supply rejection at 100 kHz and 1 MHz, the CSA swing at
-start-up and the planted fault that no row catches, each with its figures and recorded attempts.
-`make margins` shows no device under 50 mV of saturation at any corner or crossing
-(doc/results/margins_*.txt, schematic). The crossing corners were last run whole (`make crossings`,
-doc/results/crossings.txt) before the supply and window changes, so that record is not of this revision,
-and `make record-supply` on aa6c934 shows the 100 mV supply step moving the baseline by at most 0.2 mV
-after 30 us (doc/results/supply.txt). The analog configurations of csa_amp and
-feedback_array pass whole (DRC, LVS, extraction and their row). The planted faults are three: M3 a
-quarter short (not caught, listed), C2 of two units (caught by the gain row) and, in feedback_array's
-layout, the pole-zero gates strapped to vgr (caught by LVS). The whole `.ci/run` of 1636836 took 20.9
-minutes on 8 cores on a clean clone with an empty HOME, with single layout and simulation runs of other
-blocks beside it for part of the time, and ended with exit 0; its gisanode configuration
-spent 903 s on the rows and 284 s on the two faults. doc/datasheet.rst gives the
+start-up and the planted fault that no row catches, each with its figures and recorded attempts. With
+the six blocks drawn the gain sits nearer 100 mV/fC (the network was sized on its extraction), and the
+sigma of tau reads 5.0 and 5.4% against 4.4 and 4.6% with two blocks extracted (1636836); the cause of
+that rise was not studied. `make margins` shows no device under 50 mV of saturation at any corner or
+crossing (doc/results/margins_*.txt, schematic, before the blocks were drawn). The crossing corners were
+last run whole (`make crossings`, doc/results/crossings.txt) before the supply and window changes, so that
+record is not of this revision, and `make record-supply` on aa6c934 (two blocks extracted) shows the
+100 mV supply step moving the baseline by at most 0.2 mV after 30 us (doc/results/supply.txt). The six
+analog configurations pass whole (DRC, LVS, extraction and their row). The planted faults are four: M3 a
+quarter short (not caught, listed), C2 of two units in schematic and layout (caught by the gain row), the
+pole-zero gates strapped to vgr in feedback_array's layout (caught by LVS) and, in feedback_caps' layout,
+the C1 unit under Cf strapped to Cf's top plate (caught by LVS). The whole `.ci/run` of ef81850 took 26.0
+minutes on 8 cores on a clean clone with an empty HOME and ended with exit 0; its gisanode configuration
+spent 1162 s on the rows and 326 s on the two faults. doc/datasheet.rst gives the
 ports, the table of every row at every corner, the curves, the recovery records, the model's parameters
 and the design notes.
 
