@@ -41,7 +41,6 @@ set op_state = $curplot
 * measured it. The drain error is I2 less the array current, so its largest value seen stands for I2.
 * An op that ngspice took from its transient fallback holds the aids open, which a Newton solution never
 * does: such an op is set aside and said so in the log, where a check counts it against the fallbacks
-let void = 0
 op
 set op_run = $curplot
 setplot $op_state
@@ -82,16 +81,15 @@ while count < 24
   set op_run = $curplot
   setplot $op_state
   let void = (abs({$op_run}.v(aid_drain) - {$op_run}.v(xch.xbias.ref)) gt 1e-5) + (abs({$op_run}.v(aid_gate) - {$op_run}.v($op_nodes[2])) gt 1e-5)
-  let count = count + 1
   if void > 0
     echo "op: set aside an op from ngspice's transient op at $&gate V on the array gate"
     let nudge = nudge + 1
     let toward = 1 - toward
+    let count = count + 1
     continue
   end
   let nudge = 0
   let toward = 0
-  let count = count - 1
   let error = {$op_run}.i(vaid_drain)
   if error > i2
     let i2 = error

@@ -107,22 +107,11 @@ class Tier:
         # gates and their straps
         for gate in gates:
             box("poly", gate, y0 - 0.2, gate + length, y0 + w + 0.13)
-        groups, first = [], 0
-        for index in range(1, count + 1):
-            if index == count or nets[2 * index + 1] != nets[2 * first + 1]:
-                groups.append((first, index - 1))
-                first = index
         npc = []
-        for first, last in groups:
-            x0, x1 = gates[first], gates[last] + length
-            if x1 - x0 < 0.44:
-                assert first == 0 or last == count - 1
-                x0, x1 = (x1 - 0.44, x1) if first == 0 else (x0, x0 + 0.44)
-            box("poly", x0, y0 - 0.485, x1, y0 - 0.155)
+        for net, first, last, x0, x1 in drawing.gate_straps(gates, length, nets[1::2], y0):
             box("li", x0 - 0.05, y0 - 0.405, x1 + 0.05, y0 - 0.235)
-            cuts("licon", x0 + 0.08, y0 - 0.405, x1 - 0.08, y0 - 0.235)
             npc += [x0, x1]
-            track = self.gate_track(nets[2 * first + 1])
+            track = self.gate_track(net)
             step = max(1, math.ceil(0.9 / (length + GAP)))
             drops = [gates[index] + length / 2 for index in range(first, last + 1, step)]
             if drops[-1] < gates[last] + length / 2 - 0.45:

@@ -35,18 +35,10 @@ def island(x, y, width, length, nets, columns, straps):
     # gates, each run of one net on its own strap below the island
     for gate in gates:
         box("poly", gate, y - 0.2, gate + length, y + width + 0.13)
-    runs, first = [], 0
-    for index in range(1, count + 1):
-        if index == count or nets[2 * index + 1] != nets[2 * first + 1]:
-            x0, x1 = gates[first], gates[index - 1] + length
-            if x1 - x0 < 0.44:
-                assert first == 0 or index == count, "a short gate run inside an island has no room for its strap"
-                x0, x1 = (x1 - 0.44, x1) if first == 0 else (x0, x0 + 0.44)
-            box("poly", x0, y - 0.485, x1, y - 0.155)
-            box("li", x0 - 0.05, y - 0.405, x1 + 0.05, y - 0.235)
-            cuts("licon", x0 + 0.08, y - 0.405, x1 - 0.08, y - 0.235)
-            runs.append((nets[2 * first + 1], x0, x1, y))
-            first = index
+    runs = []
+    for net, _, _, x0, x1 in drawing.gate_straps(gates, length, nets[1::2], y):
+        box("li", x0 - 0.05, y - 0.405, x1 + 0.05, y - 0.235)
+        runs.append((net, x0, x1, y))
     box("npc", runs[0][1] - 0.1, y - 0.505, runs[-1][2] + 0.1, y - 0.135)
     straps.extend(runs)
     return right

@@ -72,6 +72,25 @@ class Drawing:
         self.box("met2", x - half, y - half, x + half, y + half)
         self.via2(x, y)
 
+    # poly straps under a row of gates at y, one a run of gates on one net, each with its licon row; a run
+    # narrower than a contact is widened outwards, which only an end run can be. Returns (net, first, last,
+    # x0, x1) for each run
+    def gate_straps(self, gates, length, nets, y):
+        runs, first = [], 0
+        for index in range(1, len(gates) + 1):
+            if index < len(gates) and nets[index] == nets[first]:
+                continue
+            last = index - 1
+            x0, x1 = gates[first], gates[last] + length
+            if x1 - x0 < 0.44:
+                assert first == 0 or last == len(gates) - 1, "a short gate run inside an island has no room for its strap"
+                x0, x1 = (x1 - 0.44, x1) if first == 0 else (x0, x0 + 0.44)
+            self.box("poly", x0, y - 0.485, x1, y - 0.155)
+            self.cuts("licon", x0 + 0.08, y - 0.405, x1 - 0.08, y - 0.235)
+            runs.append((nets[first], first, last, x0, x1))
+            first = index
+        return runs
+
     # a horizontal tap of RING height; reach carries li and met1 on into the ring sides that it abuts
     def tap_stripe(self, x0, y, x1, kind, reach=0.0):
         self.box("tap", x0, y, x1, y + RING)

@@ -69,22 +69,11 @@ class Row:
         box("diff", x, y0, x + island_width(nets, length), y0 + w)
 
         # gates and their straps
-        groups, first = [], 0
-        for index in range(1, count + 1):
-            if index == count or nets[2 * index + 1] != nets[2 * first + 1]:
-                groups.append((first, index - 1))
-                first = index
-        straps = []
-        for first, last in groups:
-            x0, x1 = gates[first], gates[last] + length
-            if x1 - x0 < 0.44:
-                assert first == 0 or last == count - 1
-                x0, x1 = (x1 - 0.44, x1) if first == 0 else (x0, x0 + 0.44)
-            box("poly", x0, y0 - 0.485, x1, y0 - 0.155)
-            cuts("licon", x0 + 0.08, y0 - 0.405, x1 - 0.08, y0 - 0.235)
+        straps, groups = [], []
+        for net, first, last, x0, x1 in drawing.gate_straps(gates, length, nets[1::2], y0):
             self.npc += [x0, x1]
             straps.append([x0 - 0.05, x1 + 0.05])
-            net = nets[2 * first + 1]
+            groups.append((first, last))
             if net not in self.under:
                 continue
             track = self.under[net]
