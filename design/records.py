@@ -27,7 +27,7 @@ CONFIG = "signoff/gisanode.toml"
 RECORDS = "design/records.toml"
 OUT = "build/rec"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-EXTRACTED = "csa_amp and feedback_array extracted"
+EXTRACTED = "the six drawn blocks extracted"
 
 # pulse train of design/transfer.sp
 CHARGES = [round(0.1 * step, 1) for step in range(1, 21)]

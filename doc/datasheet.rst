@@ -36,12 +36,17 @@ Ports
        first landing, revision 45896ed; not read again since)
    * - out
      - output
-     - negative-going pulse, 95 mV/fC at tt (sign-off run), into 2 pF; rests near 0.56 V at tt, 0.44 V at
-       ss_cold and 0.66 V at ff_hot (margins run of revision 45896ed; not read again since)
+     - negative-going pulse, 95 mV/fC at tt (sign-off run), into 2 pF; rests at 0.505 V at tt, 0.420 V at
+       ss_cold and 0.554 V at ff_hot, at 0 and 1 nA alike (the mean over the 4.5 us before the first charge
+       of the pulse bench, which starts from the operating point: ``signoff sim signoff/gisanode.toml pulse``
+       on ba972bd, the six drawn blocks extracted); not read at the crossing corners on this revision
    * - ibias
      - input
      - 10 uA at 27 C, proportional to absolute temperature, sourced into the pin; the pin sits at 0.72 to
-       0.76 V
+       0.76 V. The decay constant goes as the inverse of this current. With 2% more current, tau at ff_hot
+       reads 0.818 us against the row's 0.8 us, and with 2% less 0.855 us (0 nA; ``make decay-ibias`` on
+       ba972bd, the six drawn blocks extracted, doc/results/decay_ibias.txt). tau at ff_hot sits 4.5% above
+       the row (spec table), so a current more than about 4% high takes it out of the row there.
    * - vdd
      - supply
      - 1.62 to 1.98 V
@@ -65,6 +70,11 @@ Where a row is run at 0 and 1 nA of leakage, the cell gives both, in that order.
 project's own row beside the mismatch row.
 
 .. include:: spec_table.rst
+
+tau is the small-signal decay constant, from the 60% and 22% crossings of the CSA output after 0.25 fC.
+Larger charges decay more slowly at first, because M2's forward current saturates. Undershoot is judged
+after the 2 fC charge. Relative to the peak it is larger after smaller charges (pulse bench on ba972bd,
+read after each of its five charges at the three corners).
 
 Start-up is judged from the end of a 10 us ramp of supply and bias together, and by the project's own
 row from the end of a 1 ms ramp, until the CSA output, vg, vgr, vc1, the CSA's other bias lines, vref,
@@ -191,10 +201,12 @@ doc/results/transfer_tt.txt).
 Recovery
 --------
 
-The channel recovers from overloads, supply steps and dips without help from the start-up aids. Figures
-are from ``make record-overload``, ``make record-supply`` and ``make record-brownout`` (doc/results,
-csa_amp and feedback_array extracted, 0 nA). A charge of 5, 20 or 50 fC is followed by 1 fC charges 10,
-20 and 40 us later. The shift is the output baseline before each 1 fC charge against its level before
+The channel recovers from overloads and supply steps without help from the start-up aids; a dip of the
+supply can open the power-on window again, as described below. Figures are from ``make record-overload``
+and ``make record-supply`` (doc/results, csa_amp and feedback_array extracted, 0 nA) and ``make
+record-brownout`` (doc/results/brownout.txt, on ba972bd with the power-on cell of the PTAT timer and
+threshold, the six drawn blocks extracted, 0 nA). A charge of 5, 20 or 50 fC is followed by 1 fC charges
+10, 20 and 40 us later. The shift is the output baseline before each 1 fC charge against its level before
 the overload.
 
 .. list-table::
@@ -226,9 +238,20 @@ standing current; it decays with the filter's 72 us.
 A 100 mV step on the supply (300 ns, through the bench's 0.5 Ohm) moves the output baseline by -1.5 to
 +0.2 mV after 5 us and by 0.03 to 0.20 mV after 30 us, and the 1 fC gain 40 us after it is within 0.4% of
 the gain before. A 10 mV sine on the supply is rejected by 30.2 to 41.8 dB at 100 kHz and 20.2 to 29.0 dB
-at 1 MHz (``make record-supply`` on aa6c934, csa_amp and feedback_array extracted). A dip of the supply to 1.1 V or to 0 V for 50 us opens the power-on window again at tt, ss_cold and
-ff_hot, and the channel settles within 2 mV 256 to 691 us after the supply returns (the bias current held
-on; the detector's threshold is 0.98 to 1.32 V over the corners and crossings).
+at 1 MHz (``make record-supply`` on aa6c934, csa_amp and feedback_array extracted).
+
+With the supply dipped for 50 us with 2 us edges and the bias current held on, the power-on window opens
+again after a dip to 0 V at every corner and after a dip to 1.1 V at ss_cold, and closes 67 to 355 us
+after the supply returns. A dip of the supply to 1.1 V does not open the power-on window again at tt or
+ff_hot, where the supply comparator's threshold lies below 1.1 V: at ff_hot por stays low, and at tt it is
+high only while the supply is low, where the timer's comparator cannot work, and falls as the supply
+returns through 1.35 V. A dip to 0 V with 1 us edges does not open it at ss_cold, because the timer is
+discharged only while the supply comparator works: por is high for about 0.4 us as the supply returns
+(``signoff sim design/records.toml brownout --corner ss_cold --at dip=0 --at edge=1e-6`` on ba972bd). The
+channel recovers without the aids in each case, which are off from the supply's return: out, csa_out and
+vg are back within 2 mV of their levels before the dip 219 us (tt) and 185 us (ff_hot) after a dip to 1.1
+V returns, and 830 us after the dip to 0 V with 1 us edges at ss_cold. Where the window opens, they are
+back 87 to 200 us after the supply returns.
 
 Model
 -----
@@ -343,8 +366,10 @@ Blocks
        reference, the start-up aids, vref and the 72 us gate filter
      - 0.07 mA
    * - power_on
-     - supply comparator re-armed below about 1.2 V, a 2 pF timer fed by a few nanoamperes and a Schmitt
-       trigger; its outputs por and porb mark the power-on window
+     - supply comparator that discharges the timer while the supply is below its threshold (below 1.1 V
+       at tt and ff_hot, above it at ss_cold; see Recovery), a timer of about 9 pF of pfet in accumulation
+       charged by about 10 nA, compared with a PTAT current into a resistor, and a Schmitt trigger (values
+       from the cell's comments); its outputs por and porb mark the power-on window
      - 6.6 uA at tt outside the window, 6.4 uA of it in the supply comparator (the cell alone, schematic operating point)
    * - shaper_opamp
      - NMOS lvt input pair, PMOS lvt second stage, 120 fF Miller capacitor; pair and mirror in common
@@ -398,14 +423,15 @@ so M2 never rests at Vds = 0, where its capacitance term is largest. doc/failure
 recorded attempts behind these values.
 
 The CSA has a second rest state with its output at the rail, M2 saturated and the array off. Start-up is
-therefore helped, but only inside a power-on window that power_on opens when the supply comes up or
-falls below about 1.2 V, and closes 227 to 353 us after a 10 us ramp (ff_hot to ss_cold, sign-off run):
-a PTAT current into a resistor sets its threshold and a PTAT current charges a pfet accumulation
-capacitor, so the window goes as R C. Inside the window XK1 senses the CSA output within a threshold of
-vdd and XK3 lifts vgr, a clamp holds vgr within an lvt Vgs of the CSA output, the vref filter is bypassed,
-and a buffer drives vg from vgr, so vgr carries only a gate and the replica loop keeps 65 degrees or more
-(replica_loop_window bench). Outside it the kick is held off, the clamp and the buffer are off, and the largest sink on vgr that a drain error can draw is the sense tail, half of I2, so an
-overload cannot drag vd down through Cc and restart the channel.
+therefore helped, but only inside a power-on window that power_on opens when the supply comes up, and
+again after a dip that the supply comparator sees (see Recovery), and closes 227 to 353 us after a 10 us
+ramp (ff_hot to ss_cold, sign-off run): a PTAT current into a resistor sets its threshold and a PTAT
+current charges a pfet accumulation capacitor, so the window goes as R C. Inside the window XK1 senses the
+CSA output within a threshold of vdd and XK3 lifts vgr, a clamp holds vgr within an lvt Vgs of the CSA
+output, the vref filter is bypassed, and a buffer drives vg from vgr, so vgr carries only a gate and the
+replica loop keeps 65 degrees or more (replica_loop_window bench). Outside it the kick is held off, the
+clamp and the buffer are off, and the largest sink on vgr that a drain error can draw is the sense tail,
+half of I2, so an overload cannot drag vd down through Cc and restart the channel.
 
 Newton fails on the closed channel, so every deck finds its operating point with two aids
 (benches/operating_point.spice): 1e12 H inductors, each two transconductances and a capacitor, that tie the

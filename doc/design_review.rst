@@ -253,6 +253,12 @@ named in the last column.
      - fatal if made
      - None needed: the gain row catches it at every corner.
      - The faults check of the sign-off run (fails = spec:gain).
+   * - Datasheet claims
+     - Dips, undershoot, tau's charge, ibias tolerance and out's rest level cited older circuits or left
+       out conditions.
+     - minor
+     - Restated from runs on ba972bd.
+     - ``make record-brownout``, ``make decay-ibias``, the pulse bench.
 
 
 Start-up repair

@@ -32,7 +32,7 @@ estimated wire loads. Where two values are given they are at 0 and 1 nA of leaka
 | sigma of tau at ss_cold (%) | at most 3.5 (project row) | | 5.03 / 5.37 (40 samples each) | |
 | gain (mV/fC) | 80 to 120 | 98.9 / 98.4 | 89.7 / 89.5 | 105.0 / 104.2 |
 | INL (% of full scale) | at most 1 | 0.14 / 0.08 | 0.11 / 0.09 | 0.23 / 0.13 |
-| undershoot (% of peak) | at most 2 | 0.25 / 0.27 | 0.51 / 0.38 | 0.20 / 0.20 |
+| undershoot after 2 fC (% of peak) | at most 2 | 0.25 / 0.27 | 0.51 / 0.38 | 0.20 / 0.20 |
 | power (mW) | at most 4 at tt | 3.16 | | |
 | peaking time (ns) | 45 to 55 at tt, 30 to 80 | 51.2 / 51.3 | 60.8 / 60.9 | 43.2 / 43.2 |
 | CSA open-loop gain (dB) | at least 70 | 79.2 | 78.7 | 77.4 |
