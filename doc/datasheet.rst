@@ -74,7 +74,7 @@ project's own row beside the mismatch row.
 tau is the small-signal decay constant, from the 60% and 22% crossings of the CSA output after 0.25 fC.
 Larger charges decay more slowly at first, because M2's forward current saturates. Undershoot is judged
 after the 2 fC charge. Relative to the peak it is larger after smaller charges (pulse bench on ba972bd,
-read after each of its five charges at the three corners).
+the six drawn blocks extracted, read after each of its five charges at the three corners).
 
 Start-up is judged from the end of a 10 us ramp of supply and bias together, and by the project's own
 row from the end of a 1 ms ramp, until the CSA output, vg, vgr, vc1, the CSA's other bias lines, vref,
@@ -241,17 +241,18 @@ the gain before. A 10 mV sine on the supply is rejected by 30.2 to 41.8 dB at 10
 at 1 MHz (``make record-supply`` on aa6c934, csa_amp and feedback_array extracted).
 
 With the supply dipped for 50 us with 2 us edges and the bias current held on, the power-on window opens
-again after a dip to 0 V at every corner and after a dip to 1.1 V at ss_cold, and closes 67 to 355 us
-after the supply returns. A dip of the supply to 1.1 V does not open the power-on window again at tt or
-ff_hot, where the supply comparator's threshold lies below 1.1 V: at ff_hot por stays low, and at tt it is
-high only while the supply is low, where the timer's comparator cannot work, and falls as the supply
-returns through 1.35 V. A dip to 0 V with 1 us edges does not open it at ss_cold, because the timer is
-discharged only while the supply comparator works: por is high for about 0.4 us as the supply returns
-(``signoff sim design/records.toml brownout --corner ss_cold --at dip=0 --at edge=1e-6`` on ba972bd). The
-channel recovers without the aids in each case, which are off from the supply's return: out, csa_out and
-vg are back within 2 mV of their levels before the dip 219 us (tt) and 185 us (ff_hot) after a dip to 1.1
-V returns, and 830 us after the dip to 0 V with 1 us edges at ss_cold. Where the window opens, they are
-back 87 to 200 us after the supply returns.
+again after a dip to 0 V at every corner and after a dip to 1.1 V at ss_cold, and stays open 67 to 355 us
+after the supply returns. After a dip to 1.1 V at tt or ff_hot no window follows the supply's return,
+since there the supply comparator's threshold lies below 1.1 V and the timer is not discharged: at ff_hot
+por stays low, and at tt it is high only while the supply is low, where the timer's comparator cannot
+work, and falls as the supply returns through 1.35 V (the record's window_opened of 1 at tt counts that
+stretch). A dip to 0 V with 1 us edges opens no window at ss_cold either, because the timer is discharged
+only while the supply comparator works: por is high for about 0.4 us as the supply returns (``signoff sim
+design/records.toml brownout --corner ss_cold --at dip=0 --at edge=1e-6`` on ba972bd, the six drawn
+blocks extracted). The channel recovers without the aids in each of these cases, which are off from the
+supply's return: out, csa_out and vg are back within 2 mV of their levels before the dip 219 us (tt) and
+185 us (ff_hot) after a dip to 1.1 V, and 830 us after the dip to 0 V with 1 us edges at ss_cold. Where
+the window opens, they are back 87 to 200 us after the supply returns.
 
 Model
 -----
